@@ -1,0 +1,55 @@
+Clamp current while the pad ramps up with VDD2 at 0 V
+.include ../circuit/halo_cell.spice
+.include ../circuit/clamp.spice
+.include ../circuit/detector.spice
+.include ../circuit/bootswitch.spice
+.include ../circuit/phasegen.spice
+.include ../circuit/holdarray.spice
+
+* cell and CDAC load
+Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
+
+* supply held at 0 V
+Vsupply supply 0 0
+Rsupply supply VDD2 1
+
+* pad ramp from 0 to 1.32 V
+Vpad pad_source 0 pwl(0 0 1u 0 {1u + ramp_us*1u} 1.32)
+Rpad pad_source PAD 200
+
+* control inputs held low
+Vclk clk_source 0 0
+Rclk clk_source CLK 50
+Vreset reset_source 0 0
+Rreset reset_source RST_N 50
+
+* The control block cannot read a parameter, so this source carries the ramp length to it.
+Vramp ramp_length 0 {ramp_us}
+Rramp ramp_length 0 1meg
+
+.control
+set num_threads=1
+save v(ramp_length) v(xdut.xclamp.gc) @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+
+* ramp from a discharged part
+op
+let ramp = v(ramp_length)
+let stop_time = (ramp + 2)*1u
+tran 1n $&stop_time uic
+
+* peak clamp current
+let clamp_current = @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+let clamp_max = -1
+let gc_max = -1
+meas tran clamp_max max clamp_current
+meas tran gc_max max v(xdut.xclamp.gc)
+if clamp_max > -1
+  let clamp_peak_ua = 1e6*clamp_max
+  echo "clamp_peak_ua = $&clamp_peak_ua"
+end
+if gc_max > -1
+  echo "gc_peak_v = $&gc_max"
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+Whole-cell sampling of a full-scale sine at 31/64 of the clock
+.include ../circuit/halo_cell.spice
+.include ../circuit/clamp.spice
+.include ../circuit/detector.spice
+.include ../circuit/bootswitch.spice
+.include ../circuit/phasegen.spice
+.include ../circuit/holdarray.spice
+
+* cell and CDAC load
+Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+XCdac1 HOLD BOT cap_cmim w=25.82u l=25.82u  $ two 1 pF units
+XCdac2 HOLD BOT cap_cmim w=25.82u l=25.82u
+
+* supply
+Vvdd2 VDD2 0 {vdd}
+
+* 0.8 Vpp around 0.6 V at 31/64 x 10 MHz
+Vin pad_source 0 sin(0.6 0.4 4.84375meg)
+Rin pad_source PAD 200
+
+* clock, track while high
+Vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
+Rclk clk_source CLK 50
+
+* Reset is released at 50 ns, so SAMPLE_EN rises at the clock's fall at
+* 170 ns and the first whole track phase starts at 220 ns.
+Vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
+Rreset reset_source RST_N 1k
+
+* The control logic's flip-flops leave the operating point without a
+* solution at ss_cold, so every node gets a 1 Tohm shunt (1 pA at 1 V).
+.options rshunt=1e12
+
+.control
+set num_threads=1
+save v(clk) v(hold) v(bot) v(xdut.sample_en) i(vvdd2)
+tran 0.2n 7.55u
+
+* vectors for the post script
+let clk = v(clk)
+let held = v(hold) - v(bot)
+let bot = v(bot)
+let enable = v(xdut.sample_en)
+let vdd2_ua = -i(vvdd2)*1e6
+write sample.raw time clk held bot enable vdd2_ua
+.endc
+.end

@@ -1,0 +1,70 @@
+* Pad stress with VDD2 floating, shared by the stress decks
+.include ../circuit/halo_cell.spice
+.include ../circuit/clamp.spice
+.include ../circuit/detector.spice
+.include ../circuit/bootswitch.spice
+.include ../circuit/phasegen.spice
+.include ../circuit/holdarray.spice
+
+* cell and CDAC load
+Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
+
+* floating supply, discharged
+Cvdd2 VDD2 0 10p
+
+* control inputs held low
+Vclk clk_source 0 0
+Rclk clk_source CLK 50
+Vreset reset_source 0 0
+Rreset reset_source RST_N 50
+
+* gate monitor
+XMmonitor 0 PAD 0 0 sg13_lv_nmos w=1u l=1u
+
+* reference clamp
+* A second clamp, its drain held at 2.4 V and its gate ramped slowly, gives the gate
+* voltage at which this corner's Mclamp carries 0.3 A. Mp1 stays off with VDD2_E at
+* the drain, and the ramp's displacement current is well under 1 mA.
+Xreference reference_drain reference_drain 0 clamp
+Vreference_drain reference_drain 0 2.4
+Vreference_gate xreference.gc 0 pwl(0 0 4n 3)
+
+* stress source
+* The source voltage sets the current that flows while the pad sits at its limit,
+* (vstress - limit) / 50 ohm. The flat top lasts 2 ns after a 200 ps rise.
+Vstress stress_source 0 pulse(0 {vstress} 0.1n 0.2n 0.2n 2n 1)
+Rstress stress_source PAD 50
+
+.control
+set num_threads=1
+save v(PAD) v(xdut.xclamp.gc) v(xdut.vdd2_e) v(xreference.gc) i(vreference_drain)
+
+* Every node starts at 0 V, as on a discharged part.
+tran 2p 4n uic
+
+* pad peak and clamp gate
+* GC is judged from 0.2 ns after the pulse starts to the end of its flat top.
+let pad_max = -1
+let gc_low = -1
+meas tran pad_max max v(PAD)
+meas tran gc_low min v(xdut.xclamp.gc) from=0.3n to=2.3n
+if pad_max > 0
+  echo "pad_peak_v = $&pad_max"
+end
+if gc_low > 0
+  echo "gc_min_v = $&gc_low"
+end
+
+* clamp timer margin
+let reference_current = -i(vreference_drain)
+let gate_needed = -1
+meas tran gate_needed find v(xreference.gc) when reference_current=0.3 rise=last
+if gc_low > 0
+  if gate_needed > 0
+    let margin = gc_low - gate_needed
+    echo "gate_needed_v = $&gate_needed"
+    echo "gc_margin_v = $&margin"
+  end
+end
+.endc

@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a failure met while building the cell, with its cause and the fix
+that stands in the design now.
+
+Clamp fired by a slow pad ramp with VDD2 off
+--------------------------------------------
+With VDD2 at 0 V and the pad ramped from 0 to 1.32 V in 1 us, Mclamp drew
+3555 uA at tt (744 uA for a 10 us ramp, 4002 uA at ss_hot, 2785 uA at ff_hot;
+pad_ramp bench, schematic, run by hand with the resistor removed). VDD2_E lags
+the pad by a threshold while Mp2 is in weak inversion, so Mp1 (28 um) lifted GC
+to about 0.5 V with Mn1 off. A 1 kohm rppd resistor from GC to VSS2 now holds
+GC below 0.08 V, and the worst case is 7.2 uA at ff_hot.
+
+Clamp timer criterion that no design can meet
+---------------------------------------------
+The timer was first judged against one gate voltage, the one at which Mclamp
+carries 0.3 A at 2.4 V at ss_hot (1.76 V). At ff_cold the clamp is so strong
+that the pad only reaches 1.71 V, and GC, which is supplied from the pad, cannot
+rise above it. The stress bench now measures the gate voltage needed at its own
+corner on a reference clamp and prints the margin, gc_margin_v.
+
+Clamp gate voltage off by the impact-ionisation current
+-------------------------------------------------------
+The gate voltage for 0.3 A read from Mclamp's ids probe was 7 to 9 mV off at
+2.4 V drain, because ids leaves out the impact-ionisation current. The
+clamp_gate bench now reads the drain terminal current, and checks the ids probe,
+which the ramp benches use, against it at 50 uA and 1.32 V.
+
+Control outputs undriven after cell mapping
+-------------------------------------------
+Yosys reported SAMPLE_EN and VALID as undriven after mapping, because the
+standard cells were black boxes without port directions. The synthesis script
+now reads the Liberty file with ``read_liberty -lib`` first.
+
+Six clock inverters for six flip-flops
+--------------------------------------
+Mapping the falling-edge flip-flops gave one clock inverter for each, because
+dfflegalize adds an inverter per negative-edge flip-flop. ``opt_merge`` before
+``abc`` leaves one.
+
+Script argument read as a design file
+-------------------------------------
+Yosys took a word given after ``-c SCRIPT`` as an input file. The synthesis
+script now writes to a fixed build/rtl folder from the repository root.
