@@ -4,7 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 RTL_OUT := build/rtl
 
-.PHONY: all rtl test sample signoff clean
+.PHONY: all rtl test sample signoff check clean
+
+SHELL := /bin/bash
 
 all: rtl
 
@@ -27,6 +29,15 @@ sample: rtl
 
 signoff: rtl
 	$(SIGNOFF) run signoff/halo.toml
+
+# Sign-off, the open items and the tests, as CI runs them. The tests run even
+# after a failed sign-off, and either failure fails the target.
+check: rtl
+	@set -o pipefail; status=0; \
+	$(SIGNOFF) run signoff/halo.toml 2>&1 | tee build/signoff.log || status=1; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

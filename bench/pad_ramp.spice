@@ -38,16 +38,13 @@ let ramp = v(ramp_length)
 let stop_time = (ramp + 2)*1u
 tran 1n $&stop_time uic
 
-* peak clamp current
-let clamp_current = @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
-let clamp_max = -1
+* peak clamp current, found by the post script
+let clamp_peak_ua = 1e6*@n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+write peak.raw clamp_peak_ua
+
+* clamp gate
 let gc_max = -1
-meas tran clamp_max max clamp_current
 meas tran gc_max max v(xdut.xclamp.gc)
-if clamp_max > -1
-  let clamp_peak_ua = 1e6*clamp_max
-  echo "clamp_peak_ua = $&clamp_peak_ua"
-end
 if gc_max > -1
   echo "gc_peak_v = $&gc_max"
 end

@@ -40,17 +40,12 @@ let ramp = v(ramp_length)
 let stop_time = (ramp + 2)*1u
 tran 1n $&stop_time
 
-* peak clamp current and gate headroom
-let clamp_current = @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+* peak clamp current, found by the post script, and gate headroom
+let clamp_peak_ua = 1e6*@n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+write peak.raw clamp_peak_ua
 let headroom = @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[vth] - v(xdut.xclamp.gc)
-let clamp_max = -1
 let headroom_min = -1
-meas tran clamp_max max clamp_current
 meas tran headroom_min min headroom
-if clamp_max > -1
-  let clamp_peak_ua = 1e6*clamp_max
-  echo "clamp_peak_ua = $&clamp_peak_ua"
-end
 if headroom_min > -1
   echo "gc_headroom_v = $&headroom_min"
 end

@@ -43,15 +43,14 @@ save v(PAD) v(xdut.xclamp.gc) v(xdut.vdd2_e) v(xreference.gc) i(vreference_drain
 * Every node starts at 0 V, as on a discharged part.
 tran 2p 4n uic
 
-* pad peak and clamp gate
+* pad peak, found by the post script
+let pad_peak_v = v(PAD)
+write peak.raw pad_peak_v
+
+* clamp gate
 * GC is judged from 0.2 ns after the pulse starts to the end of its flat top.
-let pad_max = -1
 let gc_low = -1
-meas tran pad_max max v(PAD)
 meas tran gc_low min v(xdut.xclamp.gc) from=0.3n to=2.3n
-if pad_max > 0
-  echo "pad_peak_v = $&pad_max"
-end
 if gc_low > 0
   echo "gc_min_v = $&gc_low"
 end

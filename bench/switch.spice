@@ -32,6 +32,7 @@ XCdac2 hold bot cap_cmim w=25.82u l=25.82u
 .control
 set num_threads=1
 save v(pad) v(hold) v(clk) v(phi1) v(phi1b) v(phi1e) v(vdd2) v(xswitch.gate)
+save v(xswitch.boost) v(xswitch.cbot) v(xswitch.ptop) v(xswitch.off) v(xswitch.late_n) v(xswitch.late)
 tran 50p 1.3u
 
 * on-resistance at each input level
@@ -71,5 +72,66 @@ let early_gap_ns = early_s*1e9
 let overlap_gap_ns = min(gap_end_s, gap_start_s)*1e9
 echo "early_gap_ns = $&early_gap_ns"
 echo "overlap_gap_ns = $&overlap_gap_ns"
+
+* gate-source and gate-drain stress of every switch device
+let gate = v(xswitch.gate)
+let boost = v(xswitch.boost)
+let cbot = v(xswitch.cbot)
+let ptop = v(xswitch.ptop)
+let off = v(xswitch.off)
+let late_n = v(xswitch.late_n)
+let late = v(xswitch.late)
+let ms_gs = gate - v(pad)
+let ms_gd = gate - v(hold)
+let chg_gs = gate - boost
+let chg_gd = gate - v(vdd2)
+let cbn_gs = late
+let cbn_gd = late - cbot
+let in_gs = gate - cbot
+let in_gd = gate - v(pad)
+let top_gs = ptop - boost
+let top_gd = ptop - gate
+let pu_gs = gate - boost
+let pu_gd = gate - ptop
+let pd_gs = v(phi1) - cbot
+let pd_gd = v(phi1) - ptop
+let pb_gs = gate - cbot
+let pb_gd = gate - ptop
+let off1_gs = v(vdd2) - off
+let off1_gd = v(vdd2) - gate
+let off2_gs = v(phi1b)
+let off2_gd = v(phi1b) - off
+let d1p_gs = v(phi1b) - v(vdd2)
+let d1p_gd = v(phi1b) - late_n
+let d1n_gs = v(phi1b)
+let d1n_gd = v(phi1b) - late_n
+let d2p_gs = late_n - v(vdd2)
+let d2p_gd = late_n - late
+let d2n_gs = late_n
+let d2n_gd = late_n - late
+
+* A failed measure keeps the -1 set before it, and then nothing is printed.
+let stress_peak = 0
+let stress_failed = 0
+foreach swing ms_gs ms_gd chg_gs chg_gd cbn_gs cbn_gd in_gs in_gd top_gs top_gd pu_gs pu_gd pd_gs pd_gd pb_gs pb_gd off1_gs off1_gd off2_gs off2_gd d1p_gs d1p_gd d1n_gs d1n_gd d2p_gs d2p_gd d2n_gs d2n_gd
+  let swing_size = abs($swing)
+  let swing_peak = -1
+  meas tran swing_peak max swing_size
+  if swing_peak < 0
+    let stress_failed = 1
+  end
+  if swing_peak > stress_peak
+    let stress_peak = swing_peak
+  end
+end
+let supply = -1
+meas tran supply avg v(vdd2)
+if supply <= 0
+  let stress_failed = 1
+end
+if stress_failed = 0
+  let boot_stress_ratio = stress_peak/supply
+  echo "boot_stress_ratio = $&boot_stress_ratio"
+end
 .endc
 .end

@@ -44,3 +44,35 @@ Script argument read as a design file
 -------------------------------------
 Yosys took a word given after ``-c SCRIPT`` as an input file. The synthesis
 script now writes to a fixed build/rtl folder from the repository root.
+
+Pad pulled low through the bootstrap at the end of track
+---------------------------------------------------------
+The top switch Mtop stayed on while the gate discharged, so C_B and its bottom
+plate were dragged down and the bottom-plate switch Min pulled the pad 120 mV
+low while M_S was still on. Mtop is now weak (1 um) against Mpu (2 um) and the
+gate discharge (10 um), and C_B's bottom plate is grounded two slow inverter
+delays after the discharge starts.
+
+HOLD and BOT below VSS2 after the switch opens
+----------------------------------------------
+M_S's turn-off charge (about 60 fC) took HOLD and BOT to -71 mV with
+C_CM = 1 pF, and to -52 mV with 2 pF, against the -50 mV that keeps Mb off.
+C_CM is now 3 pF and Mb 8 um, which gives -39 to -44 mV over the corners.
+
+No operating point at ss_cold
+-----------------------------
+With the control logic's flip-flops in the netlist, ngspice found no operating
+point at ss_cold, since their inner nodes carry almost no current at -40 C.
+The sample bench gives every node a 1 Tohm shunt (1 pA at 1 V), and the
+convert bench starts from an empty part with VDD2 ramped up in 10 ns.
+
+Slow mid-scale in the conversion bench
+--------------------------------------
+One gate driving the CDAC to VDD2/2 settled so slowly at ss_cold that it
+looked like a 22 mV drift of BOT. The bench now makes mid-scale as a SAR does,
+with half the CDAC on VDD2 and half on VSS2.
+
+BOT dipped by the conversion bench's own switch
+-----------------------------------------------
+The CDAC's VSS2 side switched faster than the lift and took BOT to -108 mV.
+The bench's VSS2 driver is now slower (0.5 um), so the lift leads.

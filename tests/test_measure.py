@@ -1,7 +1,14 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import waveforms as wf
 from measure import MeasurementError, peak, time_average
+
+BENCH = Path(__file__).resolve().parent.parent / "bench"
 
 
 def bumps(first, second):
@@ -33,3 +40,48 @@ def test_time_average_weights_by_time():
     time = np.array([0.0, 1.0, 1.001, 4.0])
     values = np.array([10.0, 10.0, 40.0, 40.0])
     assert time_average(time, values, 0.0, 4.0) == pytest.approx(32.5, abs=0.02)
+
+
+# the peak script on a bench's raw file
+
+def run_peak_script(raw):
+    return subprocess.run([sys.executable, str(BENCH / "peak_metrics.py"), str(raw)],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("first, second", [(2.31, 1.9), (1.9, 2.31)])
+def test_peak_script_prints_the_larger_peak(tmp_path, first, second):
+    time, values = bumps(first, second)
+    raw = wf.write_raw(tmp_path / "peak.raw", {"time": time, "pad_peak_v": values})
+    result = run_peak_script(raw)
+    assert result.returncode == 0
+    assert result.stdout.strip() == "pad_peak_v = 2.31"
+
+
+def test_peak_script_reads_a_vector_written_as_a_voltage(tmp_path):
+    time, values = bumps(1.0, 1.5)
+    raw = wf.write_raw(tmp_path / "peak.raw", {"time": time, "clk": values})
+    result = run_peak_script(raw)
+    assert result.returncode == 0
+    assert result.stdout.strip() == "clk = 1.5"
+
+
+def test_peak_script_fails_on_a_truncated_file(tmp_path):
+    time, values = bumps(2.0, 1.0)
+    raw = wf.write_raw(tmp_path / "peak.raw", {"time": time, "pad_peak_v": values})
+    raw.write_bytes(raw.read_bytes()[:-100])
+    result = run_peak_script(raw)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_peak_script_fails_on_a_missing_file(tmp_path):
+    result = run_peak_script(tmp_path / "none.raw")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_peak_script_fails_without_a_vector(tmp_path):
+    time, _ = bumps(1.0, 1.0)
+    raw = wf.write_raw(tmp_path / "peak.raw", {"time": time})
+    assert run_peak_script(raw).returncode != 0
