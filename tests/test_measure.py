@@ -49,21 +49,18 @@ def run_peak_script(raw):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("first, second", [(2.31, 1.9), (1.9, 2.31)])
-def test_peak_script_prints_the_larger_peak(tmp_path, first, second):
+# The test writer spells clk as v(clk), as ngspice does for a vector made from a voltage.
+@pytest.mark.parametrize("name, first, second, printed", [
+    ("pad_peak_v", 2.31, 1.9, "pad_peak_v = 2.31"),
+    ("pad_peak_v", 1.9, 2.31, "pad_peak_v = 2.31"),
+    ("clk", 1.0, 1.5, "clk = 1.5"),
+])
+def test_peak_script_prints_the_larger_peak(tmp_path, name, first, second, printed):
     time, values = bumps(first, second)
-    raw = wf.write_raw(tmp_path / "peak.raw", {"time": time, "pad_peak_v": values})
+    raw = wf.write_raw(tmp_path / "peak.raw", {"time": time, name: values})
     result = run_peak_script(raw)
     assert result.returncode == 0
-    assert result.stdout.strip() == "pad_peak_v = 2.31"
-
-
-def test_peak_script_reads_a_vector_written_as_a_voltage(tmp_path):
-    time, values = bumps(1.0, 1.5)
-    raw = wf.write_raw(tmp_path / "peak.raw", {"time": time, "clk": values})
-    result = run_peak_script(raw)
-    assert result.returncode == 0
-    assert result.stdout.strip() == "clk = 1.5"
+    assert result.stdout.strip() == printed
 
 
 def test_peak_script_fails_on_a_truncated_file(tmp_path):
