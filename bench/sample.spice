@@ -11,8 +11,11 @@ Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
 XCdac1 HOLD BOT cap_cmim w=25.82u l=25.82u  $ two 1 pF units
 XCdac2 HOLD BOT cap_cmim w=25.82u l=25.82u
 
-* supply
-Vvdd2 VDD2 0 {vdd}
+* supply, up in 10 ns from an empty part
+* The operating point of the whole cell is marginal at ss_cold, where the control
+* logic's flip-flops and the clamp's nodes carry almost no current, so the run
+* starts from zero and the eight discarded samples cover the start-up.
+Vvdd2 VDD2 0 pwl(0 0 10n {vdd})
 
 * 0.8 Vpp around 0.6 V at 31/64 x 10 MHz
 Vin pad_source 0 sin(0.6 0.4 4.84375meg)
@@ -27,14 +30,10 @@ Rclk clk_source CLK 50
 Vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
 Rreset reset_source RST_N 1k
 
-* The control logic's flip-flops leave the operating point without a
-* solution at ss_cold, so every node gets a 1 Tohm shunt (1 pA at 1 V).
-.options rshunt=1e12
-
 .control
 set num_threads=1
 save v(clk) v(hold) v(bot) v(xdut.sample_en) i(vvdd2)
-tran 0.2n 7.55u
+tran 0.2n 7.55u uic
 
 * vectors for the post script
 let clk = v(clk)

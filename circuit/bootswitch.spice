@@ -27,12 +27,38 @@ XMpb ptop gate cbot VSS2 sg13_lv_nmos w=0.3u l=0.13u  $ keeps Mtop's gate at the
 XMoff1 gate VDD2 off VSS2 sg13_lv_nmos w=10u l=0.13u ng=2  $ cascode, keeps Moff2's drain below VDD2
 XMoff2 off PHI1B VSS2 VSS2 sg13_lv_nmos w=10u l=0.13u ng=2  $ gate node down in about 100 ps
 
-* The bottom plate is grounded two gate delays after the gate discharge starts,
-* so that Min is off by then and never shorts the pad to VSS2.
-XMd1p late_n PHI1B VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.5u  $ long channel for about 100 ps at ff_cold
-XMd1n late_n PHI1B VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.5u
-XMd2p late late_n VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.5u  $ long channel, drives Mcbn's gate
-XMd2n late late_n VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.5u
+* Moff2 pulls the floating gate about 50 mV below VSS2 when PHI1B falls. The
+* dummy, switched the other way close behind it, puts that charge back.
+XMoffd off compensate off VSS2 sg13_lv_nmos w=5u l=0.13u ng=2  $ half of Moff2, channel charge to one side
+XMcp compensate PHI1B VDD2 VDD2 sg13_lv_pmos w=2u l=0.13u  $ dummy's edge within about 30 ps of PHI1B's at ff_cold
+XMcn compensate PHI1B VSS2 VSS2 sg13_lv_nmos w=1u l=0.13u
+
+* The bottom plate is grounded only once the gate discharge has turned Min
+* off, so that the pad is never shorted to VSS2. It is released only once
+* PHI1 has raised the gate, because a floating bottom plate is pulled about
+* 0.3 V below VSS2 by the charge that the gate draws from C_B.
+XMd1p late_n PHI1B VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.13u  $ with Cd1, about 120 ps at ff_cold
+XMd1n late_n PHI1B VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.13u
+XCd1 late_n VSS2 cap_cmim w=3u l=3u  $ 13 fF
+XMr1p release_n PHI1 VDD2 VDD2 sg13_lv_pmos w=0.15u l=0.3u  $ weak into Cr1, so that the gate is up first
+XMr1n release_n PHI1 VSS2 VSS2 sg13_lv_nmos w=0.15u l=0.3u
+XCr1 release_n VSS2 cap_cmim w=4u l=4u  $ 24 fF, release 0.5 ns after PHI1 at ff_cold and 1.6 ns at ss_hot
+
+* bottom-plate latch, set in hold and reset in track
+XMq1p late late_n VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u  $ raises Mcbn's gate and Cq in about 0.2 ns at ff_cold
+XMq2p late late_inverse VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u
+XMq1n late late_n late_stack VSS2 sg13_lv_nmos w=2u l=0.13u  $ series pair, holds late at VSS2 against Mcbn's kick
+XMq2n late_stack late_inverse VSS2 VSS2 sg13_lv_nmos w=2u l=0.13u
+XMi1p late_inverse release_n VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.13u  $ drives the latch's inner node only
+XMi2p late_inverse late VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.13u
+XMi1n late_inverse release_n inverse_stack VSS2 sg13_lv_nmos w=0.6u l=0.13u  $ series pair
+XMi2n inverse_stack late VSS2 VSS2 sg13_lv_nmos w=0.6u l=0.13u
+
+* Long-channel delay stages overshot VDD2 by up to 0.15 V through their own
+* gate-drain capacitance, so the delays come from small devices into MIM
+* loads, and the latch nodes carry loads of their own.
+XCq late VSS2 cap_cmim w=7u l=7u  $ 73 fF, keeps the bottom plate's kick through Mcbn near 25 mV
+XCi late_inverse VSS2 cap_cmim w=2u l=2u  $ 6 fF against the kick from late's edges
 
 * The gate and boost nets are estimated wiring until the core is drawn.
 Cwire_gate gate VSS2 15f

@@ -63,7 +63,7 @@ No operating point at ss_cold
 -----------------------------
 With the control logic's flip-flops in the netlist, ngspice found no operating
 point at ss_cold, since their inner nodes carry almost no current at -40 C.
-The sample bench gives every node a 1 Tohm shunt (1 pA at 1 V), and the
+The sample bench first gave every node a 1 Tohm shunt (1 pA at 1 V), and the
 convert bench starts from an empty part with VDD2 ramped up in 10 ns.
 
 Slow mid-scale in the conversion bench
@@ -76,3 +76,42 @@ BOT dipped by the conversion bench's own switch
 -----------------------------------------------
 The CDAC's VSS2 side switched faster than the lift and took BOT to -108 mV.
 The bench's VSS2 driver is now slower (0.5 um), so the lift leads.
+
+Bootstrap devices above VDD2 at switching edges
+-----------------------------------------------
+Saving every node of the switch bench showed gate-source and gate-drain
+voltages above VDD2 at the edges: up to 1.48 V on Mpd and 1.47 V on the delay
+inverters at ff_cold, 1.31 V on Mpd at ss_cold (VDD2 1.08 V). The switch bench
+now prints the largest of them over every device of the switch, against VDD2
+(boot_stress_ratio), which read 1.105 to 1.213 over the corners. Three
+attempts followed, each checked at all five corners with the switch bench:
+
+1. C_B's floating bottom plate was pulled about 0.3 V below VSS2 at the start
+   of track by the charge that the gate draws from C_B. A latch now keeps the
+   bottom plate grounded until about 0.5 ns after PHI1 rises (1.6 ns at
+   ss_hot). The long-channel delay inverters, which overshot the rails by 0.1
+   to 0.23 V through their own gate-drain capacitance, became small devices
+   into MIM loads, and a half-size dummy on Moff2's drain cancels the 50 mV
+   kick below VSS2 when Moff2 turns off. Ratio 1.038 to 1.049.
+2. The dummy got a fast inverter of its own, and the latch output a 37 fF load.
+   Ratio 1.029 to 1.033.
+3. The latch output load became 73 fF with a 2 um series pull-down, which holds
+   the bottom plate's kick through Mcbn near 25 mV. Ratio 1.019 to 1.028.
+
+The third circuit stands. What is left is the overshoot of PHI1 and PHI1B
+themselves (PHI1 reaches 1.110 V at ss_cold), which every device gated by a
+phase with its source on a rail sees in full. The row stays open.
+
+ngspice meas with a window past the end of the run
+--------------------------------------------------
+``meas max`` with a window that ends after the run returns 0 and reports no
+failure, so a check that an old value was kept does not catch it. The switch
+bench keeps every window inside its run.
+
+No operating point at ss_cold after a change to the switch
+----------------------------------------------------------
+The sample bench's operating point at ss_cold held only by chance: after any
+change to the switch, gmin stepping failed with NaN in the clamp and detector
+nodes, even with the 1 Tohm shunt. The sample bench now starts from an empty
+part with VDD2 ramped up in 10 ns, as the conversion bench does, and the
+shunt is gone.
