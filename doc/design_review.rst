@@ -46,7 +46,7 @@ Findings
      - serious
      - The timer is judged at GC, and the mismatch run covers tt and ff_cold.
      - clamp_timer and clamp_timer_mismatch rows (see O1)
-     - margin 0.116 V at ss_hot, at least 0.142 V over 20 mismatch samples
+     - margin 0.116 V at ss_hot, at least 0.141 V over 20 mismatch samples
    * - 4
      - With Ron of 100 to 130 ohm, M_S's Ron moves by 15 to 130 ohm over the
        input at ss_cold, which alone gives 52 to 69 dB.
@@ -54,8 +54,8 @@ Findings
      - M_S for at most 40 ohm at mid-range and 11 ohm of change; C_B at
        least 1 pF.
      - switch bench at every corner; sfdr row
-     - M_S 50 um, C_B 2 pF. At ss_cold Ron is 22.4 ohm at 0.6 V and changes by
-       8.3 ohm. SFDR is 71.2 dB at ss_cold and 82.8 dB at tt.
+     - M_S 50 um, C_B 2 pF. At ss_cold Ron is 22.7 ohm at 0.6 V and changes by
+       8.4 ohm. SFDR is 70.7 dB at ss_cold and 82.3 dB at tt.
    * - 5
      - With only about 30 fF from HOLD to ground, M_S's turn-off steps HOLD
        and BOT 0.16 to 0.52 V below VSS2, and Mb refills BOT backwards.
@@ -78,7 +78,7 @@ Findings
      - minor
      - Shares rebalanced to 0.15 mV in phase and 0.13 mV in quadrature.
      - sfdr_worst stretch row
-     - worst 71.2 dB (ss_cold), so the 66 dB stretch is met on the schematic
+     - worst 70.7 dB (ss_cold), so the 66 dB stretch is met on the schematic
    * - 8
      - The 0.5 A stretch had no budget; 400 um carries about 0.42 A at the
        allowed voltage at ss_hot.
@@ -94,8 +94,9 @@ Findings
      - The rule is stated for Vgs, Vgd and junctions, with M_S's gate-to-bulk
        voltage and the n-well on the boost node as expected exceptions.
      - switch_vgs, switch_vgd and bootstrap_stress rows
-     - M_S sees at most 1.19 V (ff_cold). Other bootstrap devices overshoot
-       VDD2 at switching edges; see bootstrap_stress in the open items.
+     - M_S sees at most 1.18 V (ff_cold). The devices gated by PHI1 or PHI1B
+       still see the phases' own overshoot, 1.019 to 1.028 times VDD2, after
+       three attempts; bootstrap_stress is open.
    * - 10
      - A power-up transient started with uic begins with VDD2_E at 0 V, which
        fires Mp1 for a reason that silicon never sees.
@@ -110,7 +111,8 @@ Findings
      - note
      - Restated at about 25 minutes on 8 cores.
      - CI wall time
-     - a whole sign-off run took 7 min 16 s on 8 cores (54 CPU-minutes)
+     - ``.ci/run`` in a clean clone took 8 min 25 s on 8 cores (64
+       CPU-minutes), sign-off and tests included
    * - 12
      - With the pad within a threshold of VDD2, Mp3 is off and VDD2_E is held
        only by leakage balance.
@@ -149,8 +151,9 @@ Findings
      - Conversion interface: the SAR lifts BOT with a capacitor switched from
        VSS2 to VDD2 after Mb opens (1.25 pF in the bench).
      - convert_common_mode and convert_drift rows
-     - BOT stays above -22 mV and drifts at most 0.9 mV in 100 ns (hot). Without
-       the lift BOT sits at -0.20 V and drifts 1.4 mV (tt).
+     - BOT stays above -23 mV and drifts at most 0.86 mV in 100 ns (ss_hot,
+       Mb's leakage). Without the lift BOT sits at -0.20 V and drifts 1.4 mV
+       (tt, hand run).
    * - R4
      - A 16-sample model record at 31/64 fs sweeps only 84 degrees of the
        sine, so a model error above 3 mV can pass.
@@ -182,6 +185,8 @@ Runs
 ----
 
 Unless an entry names a hand run, the results come from ``signoff run
-signoff/halo.toml`` on the schematic, all corners, in the state of the
-repository that this table was written with. The hand runs are ngspice runs of
-the project's own decks with the one change that the entry names.
+signoff/halo.toml`` on the schematic, all corners, as ``.ci/run`` ran it in a
+clean clone of this revision on 2026-12-22. The hand runs are ngspice runs of
+the project's own decks with the one change that the entry names, made while
+the blocks were being built, so a later change of another block can have moved
+them slightly.
