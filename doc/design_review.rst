@@ -39,7 +39,8 @@ Findings
      - Mp1 sized from the gate charge, 28 um at L 0.13 um.
      - stress row; leakage rows at 125 C
      - GC reaches 1.7 V 77 ps after the pad at ss_hot (hand run of the stress
-       deck). Mp1 leaks 0.35 uA at ff_hot, 125 C.
+       deck). Mp1 leaks 0.35 uA at ff_hot, 125 C (hand run of the leakage
+       deck with device currents saved).
    * - 3
      - A timer budget stated at VDD2_E (0.4 V below PAD) passes with Mp1 at
        threshold and Mclamp off.
@@ -85,8 +86,9 @@ Findings
      - minor
      - 500 um if the stretch is chased.
      - stress_strong stretch row
-     - 400 um kept, because 3.13 V at ss_hot already meets 3.3 V and 500 um
-       would add about 1.2 uA of leakage at ff_hot.
+     - 400 um kept, because 3.13 V at ss_hot already meets 3.3 V. Mclamp's
+       4.9 uA of leakage at ff_hot, 125 C (hand run) scaled to 500 um would be
+       about 6.2 uA, over its 6 uA share.
    * - 9
      - M_S's gate reaches VDD2 + Vin over a grounded bulk, above the card's
        gate-to-bulk maximum of 1.6 V. The oxide sees only Vgs.
