@@ -3,12 +3,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 RTL_OUT := build/rtl
+LAYOUT_OUT := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := clamp detector bootswitch
 
-.PHONY: all rtl test sample signoff check clean
+.PHONY: all rtl layout test sample signoff check clean
 
 SHELL := /bin/bash
 
-all: rtl
+all: rtl layout
 
 # logic as standard cells
 rtl: $(RTL_OUT)/halo_ctrl.spice
@@ -19,6 +22,20 @@ $(RTL_OUT)/halo_ctrl.json: rtl/halo_ctrl.sv rtl/synth.tcl
 
 $(RTL_OUT)/halo_ctrl.spice: $(RTL_OUT)/halo_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $@
+
+# drawn core
+# Each script runs in a folder of its own, where Magic also writes the
+# generated device cells, and leaves BLOCK.gds there.
+layout: $(DRAWN:%=$(LAYOUT_OUT)/%/%.gds)
+
+$(LAYOUT_OUT)/%.gds:
+	rm -rf $(LAYOUT_OUT)/$(*D)
+	mkdir -p $(LAYOUT_OUT)/$(*D)
+	cd $(LAYOUT_OUT)/$(*D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(*F).tcl </dev/null >magic.log 2>&1 \
+	  || { tail -n 20 $(LAYOUT_OUT)/$(*D)/magic.log; exit 1; }
+	test -s $@
+
+$(foreach block,$(DRAWN),$(eval $(LAYOUT_OUT)/$(block)/$(block).gds: layout/$(block).tcl))
 
 # checks
 test:

@@ -24,22 +24,18 @@ Rclk clk_source CLK 50
 Vreset reset_source 0 0
 Rreset reset_source RST_N 50
 
-* The control block cannot read a parameter, so this source carries the ramp length to it.
-Vramp ramp_length 0 {ramp_us}
-Rramp ramp_length 0 1meg
+* run length for the control block
+.csparam stop_time={ramp_us*1u + 2u}
 
 .control
 set num_threads=1
-save v(ramp_length) v(xdut.xclamp.gc) @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+save v(xdut.xclamp.gc) @r.xdut.rwire_source[i]
 
 * ramp from a discharged part
-op
-let ramp = v(ramp_length)
-let stop_time = (ramp + 2)*1u
 tran 1n $&stop_time uic
 
 * peak clamp current, found by the post script
-let clamp_peak_ua = 1e6*@n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+let clamp_peak_ua = 1e6*@r.xdut.rwire_source[i]
 write peak.raw clamp_peak_ua
 
 * clamp gate

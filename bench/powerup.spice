@@ -6,15 +6,18 @@ Clamp current while VDD2 ramps up with the pad at 0.6 V
 .include ../circuit/phasegen.spice
 .include ../circuit/holdarray.spice
 
+* settling time before the ramp
+.param settle_us=20
+
 * cell and CDAC load
 Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
 XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
 
-* supply ramp from 0 to 1.32 V
-Vsupply supply 0 pwl(0 0 1u 0 {1u + ramp_us*1u} 1.32)
+* supply held at 0 V, then ramped to 1.32 V
+Vsupply supply 0 pwl(0 0 {settle_us*1u} 0 {settle_us*1u + ramp_us*1u} 1.32)
 Rsupply supply VDD2 1
 
-* pad held at 0.6 V
+* pad at 0.6 V from the start
 Vpad pad_source 0 0.6
 Rpad pad_source PAD 200
 
@@ -24,30 +27,34 @@ Rclk clk_source CLK 50
 Vreset reset_source 0 0
 Rreset reset_source RST_N 50
 
-* The control block cannot read a parameter, so this source carries the ramp length to it.
-Vramp ramp_length 0 {ramp_us}
-Rramp ramp_length 0 1meg
+* times for the control block
+.csparam ramp_start={settle_us*1u}
+.csparam stop_time={settle_us*1u + ramp_us*1u + 2u}
 
 .control
 set num_threads=1
-save v(ramp_length) v(xdut.xclamp.gc) @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids] @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[vth]
+save v(xdut.vdd2_e) v(xdut.xclamp.gc) @r.xdut.rwire_source[i]
 
-* ramp from the operating point
-* The transient starts from the computed operating point, with VDD2_E at the pad through
-* Mp2. Starting at 0 V instead would fire Mp1 at once, which silicon never sees.
-op
-let ramp = v(ramp_length)
-let stop_time = (ramp + 2)*1u
-tran 1n $&stop_time
+* The part starts empty with the pad at 0.6 V and VDD2 at 0 V. The pad's first
+* edge fires the clamp briefly, so the run waits until VDD2_E has followed the
+* pad through Mp2 and GC is back at VSS2, and the peak counts from the ramp.
+tran 1n $&stop_time uic
 
-* peak clamp current, found by the post script, and gate headroom
-let clamp_peak_ua = 1e6*@n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
-write peak.raw clamp_peak_ua
-let headroom = @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[vth] - v(xdut.xclamp.gc)
-let headroom_min = -1
-meas tran headroom_min min headroom
-if headroom_min > -1
-  echo "gc_headroom_v = $&headroom_min"
+* state at the start of the ramp
+let vdd2_e_start = -1
+let gc_start = -1
+meas tran vdd2_e_start find v(xdut.vdd2_e) at=$&ramp_start
+meas tran gc_start find v(xdut.xclamp.gc) at=$&ramp_start
+if vdd2_e_start > -1
+  echo "vdd2_e_start_v = $&vdd2_e_start"
 end
+if gc_start > -1
+  echo "gc_start_v = $&gc_start"
+end
+
+* peak clamp current from the start of the ramp, found by the post script
+let ramp_window = time ge ramp_start
+let clamp_peak_ua = 1e6*@r.xdut.rwire_source[i]*ramp_window
+write peak.raw clamp_peak_ua
 .endc
 .end

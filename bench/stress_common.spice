@@ -26,7 +26,7 @@ XMmonitor 0 PAD 0 0 sg13_lv_nmos w=1u l=1u
 * A second clamp, its drain held at 2.4 V and its gate ramped slowly, gives the gate
 * voltage at which this corner's Mclamp carries 0.3 A. Mp1 stays off with VDD2_E at
 * the drain, and the ramp's displacement current is well under 1 mA.
-Xreference reference_drain reference_drain 0 clamp
+Xreference reference_drain reference_drain 0 0 clamp
 Vreference_drain reference_drain 0 2.4
 Vreference_gate xreference.gc 0 pwl(0 0 4n 3)
 

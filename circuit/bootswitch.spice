@@ -60,8 +60,4 @@ XMi2n inverse_stack late VSS2 VSS2 sg13_lv_nmos w=0.6u l=0.13u
 XCq late VSS2 cap_cmim w=7u l=7u  $ 73 fF, keeps the bottom plate's kick through Mcbn near 25 mV
 XCi late_inverse VSS2 cap_cmim w=2u l=2u  $ 6 fF against the kick from late's edges
 
-* The gate and boost nets are estimated wiring until the core is drawn.
-Cwire_gate gate VSS2 15f
-Cwire_boost boost VSS2 10f
-
 .ends bootswitch

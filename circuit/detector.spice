@@ -16,7 +16,4 @@ XMp3 VDD2_E PAD VDD2 VDD2_E sg13_lv_pmos w=1u l=0.13u  $ holds VDD2_E at VDD2 ag
 * timer capacitor
 XCe VDD2_E VSS2 cap_cmim w=14.14u l=14.14u  $ 0.3 pF, with Mp2's current keeps Mp1 on past the 2 ns pulse
 
-* The VDD2_E route is estimated wiring until the core is drawn.
-Cwire_vdd2_e VDD2_E VSS2 10f
-
 .ends detector

@@ -4,7 +4,7 @@
 .subckt halo_cell PAD HOLD BOT CLK RST_N VALID VDD2 VSS2
 
 * protection
-Xclamp pad_clamp vdd2_e vss_clamp clamp
+Xclamp pad_clamp vdd2_e clamp_source VSS2 clamp
 Xdetector PAD VDD2 vdd2_e VSS2 detector
 
 * sampling path
@@ -13,10 +13,12 @@ Xphase CLK sample_en phi1 phi1b phi1e VDD2 VSS2 phasegen
 Xswitch PAD HOLD phi1 phi1b VDD2 VSS2 bootswitch
 Xhold HOLD BOT phi1e phi1b VDD2 VSS2 holdarray
 
-* Clamp metal is an estimate until the core is drawn, and extraction gives no
-* resistance, so the pad-to-clamp route and its VSS2 return stay here as resistors.
-Rwire_pad PAD pad_clamp 0.45
-Rwire_vss vss_clamp VSS2 0.22
+* stress path metal
+* Extraction gives capacitance only, so the metal that carries the stress current
+* stays here as resistors. Mclamp's source returns through a resistor of its own,
+* and the benches read Mclamp's current in it.
+Rwire_pad PAD pad_clamp 0.45 tc1=3.5e-3
+Rwire_source clamp_source VSS2 0.22 tc1=3.5e-3
 
 * top-level wiring
 Cwire_pad PAD VSS2 60f
