@@ -1,13 +1,14 @@
 # halo-sampler build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 RTL_OUT := build/rtl
 LAYOUT_OUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := clamp detector bootswitch
 
-.PHONY: all rtl layout test sample signoff check clean
+.PHONY: all rtl layout plots test sample signoff crossings check clean
 
 SHELL := /bin/bash
 
@@ -37,6 +38,12 @@ $(LAYOUT_OUT)/%.gds:
 
 $(foreach block,$(DRAWN),$(eval $(LAYOUT_OUT)/$(block)/$(block).gds: layout/$(block).tcl))
 
+# images for the documents, committed; layout/render.py says they are generated
+plots: layout
+	for block in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) layout/render.py $(LAYOUT_OUT)/$$block/$$block.gds doc/plots/$${block}_layout.png || exit 1; \
+	done
+
 # checks
 test:
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +53,12 @@ sample: rtl
 
 signoff: rtl
 	$(SIGNOFF) run signoff/halo.toml
+
+# Crossings of the specification's ranges, outside sign-off; the design review
+# records what this prints.
+crossings: rtl layout
+	mkdir -p build
+	$(SIGNOFF) run bench/crossings.toml 2>&1 | tee build/crossings.log
 
 # Sign-off, the open items and the tests, as CI runs them. The tests run even
 # after a failed sign-off, and either failure fails the target.

@@ -7,7 +7,7 @@ Clamp current while VDD2 ramps up with the pad at 0.6 V
 .include ../circuit/holdarray.spice
 
 * settling time before the ramp
-.param settle_us=20
+.param settle_us=10
 
 * cell and CDAC load
 Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
@@ -38,7 +38,7 @@ save v(xdut.vdd2_e) v(xdut.xclamp.gc) @r.xdut.rwire_source[i]
 * The part starts empty with the pad at 0.6 V and VDD2 at 0 V. The pad's first
 * edge fires the clamp briefly, so the run waits until VDD2_E has followed the
 * pad through Mp2 and GC is back at VSS2, and the peak counts from the ramp.
-tran 1n $&stop_time uic
+tran 5n $&stop_time uic
 
 * state at the start of the ramp
 let vdd2_e_start = -1

@@ -15,10 +15,12 @@ Xhold HOLD BOT phi1e phi1b VDD2 VSS2 holdarray
 
 * stress path metal
 * Extraction gives capacitance only, so the metal that carries the stress current
-* stays here as resistors. Mclamp's source returns through a resistor of its own,
-* and the benches read Mclamp's current in it.
-Rwire_pad PAD pad_clamp 0.45 tc1=3.5e-3
-Rwire_source clamp_source VSS2 0.22 tc1=3.5e-3
+* stays here as resistors: the route estimate plus the clamp's drawn buses, at the
+* maximum sheet resistance and with the metal's temperature coefficient. Mclamp's
+* source returns through a resistor of its own, and the benches read Mclamp's
+* current in it.
+Rwire_pad PAD pad_clamp 0.466 tc1=3.5e-3  $ 0.45 route, 0.0164 TopMetal1 plate and drain strips
+Rwire_source clamp_source VSS2 0.228 tc1=3.5e-3  $ 0.22 route, 0.0081 source strips and TopMetal1 plate
 
 * top-level wiring
 Cwire_pad PAD VSS2 60f

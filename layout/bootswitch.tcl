@@ -1,0 +1,344 @@
+# Bootstrapped sampling switch
+load bootswitch
+box 0 0 0 0
+
+# Every ring's outer bottom edge sits at y = 0. Gates leave each device
+# upwards in Metal1, sources and drains in Metal2, and every net runs in a
+# Metal3 track of the channel above the row. Rails in Metal1 run below it.
+set track_y [dict create \
+    HOLD 7.4 PAD 8.5 gate 9.35 cbot 10.1 ptop 10.8 VDD2 11.5 off 12.2 \
+    compensate 12.9 PHI1B 13.6 PHI1 14.3 late_n 15.0 release_n 15.7 \
+    late 16.4 late_stack 17.1 late_inverse 17.8 inverse_stack 18.5]
+set track_width [dict create HOLD 0.8 PAD 0.8]
+set track_x [dict create]
+set rail_bottom -1.25
+set rail_top -0.25
+set rail_y -0.75
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vias with their landing pads
+proc via {cut below above x y} {
+    square $below $x $y 0.15
+    square $above $x $y 0.15
+    square $cut $x $y 0.1
+}
+
+proc top_via {x y} {
+    square metal6 $x $y 0.73
+    square via5 $x $y 0.31
+}
+
+proc place {generator name x y args} {
+    box position 0 0
+    magic::gencell $generator $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [format %.3fum [expr {$x - ($x1 + $x2) / 2.0}]]
+    move n [format %.3fum [expr {$y - ($y1 + $y2) / 2.0}]]
+    select clear
+}
+
+proc note_track {net x} {
+    global track_x
+    dict lappend track_x $net $x
+}
+
+# Metal2 from a source or drain strip up to its track
+proc strip_up {net x y} {
+    global track_y
+    set top [dict get $track_y $net]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$top + 0.15}]
+    via via2 metal2 metal3 $x $top
+    note_track $net $x
+}
+
+# Metal1 gate column up to its track
+proc gate_up {net x y} {
+    global track_y
+    set top [dict get $track_y $net]
+    rect metal1 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$top - 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$top - 0.45}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    via via1 metal1 metal2 $x [expr {$top - 0.3}]
+    via via2 metal2 metal3 $x $top
+    note_track $net $x
+}
+
+# Stack from Metal4 down to a Metal1 rail
+proc rail_drop {x ytop} {
+    global rail_y
+    rect metal4 [expr {$x - 0.15}] $rail_y [expr {$x + 0.15}] $ytop
+    rect metal2 [expr {$x - 0.15}] [expr {$rail_y - 0.3}] [expr {$x + 0.15}] [expr {$rail_y + 0.3}]
+    rect metal3 [expr {$x - 0.15}] [expr {$rail_y - 0.3}] [expr {$x + 0.15}] [expr {$rail_y + 0.3}]
+    via via3 metal3 metal4 $x [expr {$rail_y + 0.15}]
+    via via2 metal2 metal3 $x [expr {$rail_y - 0.15}]
+    via via1 metal1 metal2 $x [expr {$rail_y + 0.15}]
+}
+
+# Metal4 from a capacitor down to its track
+proc cap_drop {net x ytop} {
+    global track_y
+    set y [dict get $track_y $net]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ytop
+    via via3 metal3 metal4 $x $y
+    note_track $net $x
+}
+
+# One transistor in its guard ring. The ring has no metal on top, so the
+# gate leaves upwards over it. Strips are listed left to right as the nets
+# of the device's drain and source fingers; a strip on the bulk net at the
+# edge is strapped to the ring instead of going up. Options: narrow (W 0.15,
+# L 0.3 with the poly contact moved out), open sides of the ring.
+proc mos {name type x w l nf strips gate bulk args} {
+    global rail_top
+    set opts [dict merge {narrow 0 evens 1 left 1 right 1 bottom 1} $args]
+    set narrow [dict get $opts narrow]
+    set left [dict get $opts left]
+    set right [dict get $opts right]
+    set bottom [dict get $opts bottom]
+
+    if {$narrow} {
+        set ix 0.73
+        set iy 0.575
+        set pitch 0.74
+        set strip_half 0.105
+        set pad_low 0.275
+        set pad_high 0.435
+        set extra {conn_gates 0 gate_to_polycont 0.28}
+    } else {
+        set ix [expr {$nf * 0.255 + 0.36}]
+        set iy [expr {$w / 2.0 + 0.44}]
+        set pitch [expr {$l + 0.38}]
+        set strip_half [expr {max($w / 2.0 - 0.07, 0.105)}]
+        set pad_low [expr {$w / 2.0 + 0.14}]
+        set pad_high [expr {$w / 2.0 + 0.30}]
+        set extra {conn_gates 1}
+    }
+    set y [expr {$iy + 0.3}]
+    set outer [expr {$ix + 0.3}]
+    place sg13g2::sg13_lv_$type $name $x $y w $w l $l nf $nf guard 1 \
+        viagate 0 full_metal 0 gtc 0 glc $left grc $right gbc $bottom \
+        evens [dict get $opts evens] {*}$extra
+
+    # ring tie, down to the rail
+    set side_top [expr {$y + $iy - 0.11}]
+    set low [expr {$y - $iy - 0.23}]
+    if {$left} {
+        rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x - $ix - 0.07}] $side_top
+    }
+    if {$right} {
+        rect metal1 [expr {$x + $ix + 0.07}] $rail_top [expr {$x + $ix + 0.23}] $side_top
+    }
+    if {$bottom} {
+        rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x + $ix + 0.23}] [expr {$y - $iy - 0.07}]
+        foreach corner {-1 1} {
+            set cx [expr {$x + $corner * ($ix + 0.15)}]
+            rect metal1 [expr {$cx - 0.14}] $rail_top [expr {$cx + 0.14}] $low
+        }
+    }
+
+    # sources and drains
+    set count [llength $strips]
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $strips $i]
+        set sx [expr {$x + ($i - ($count - 1) / 2.0) * $pitch}]
+        if {$net eq $bulk && ($i == 0 || $i == $count - 1)} {
+            # short strap, so that no wide Metal1 runs beside the next strip
+            set strap [expr {min($strip_half, 0.4)}]
+            if {$i == 0} {
+                rect metal1 [expr {$x - $ix - 0.07}] [expr {$y - $strap}] [expr {$sx - 0.15}] [expr {$y + $strap}]
+            } else {
+                rect metal1 [expr {$sx + 0.15}] [expr {$y - $strap}] [expr {$x + $ix + 0.07}] [expr {$y + $strap}]
+            }
+            rect metal2 [expr {$sx - 0.1}] [expr {$y - 0.45}] [expr {$sx + 0.1}] [expr {$y + 0.3}]
+        } else {
+            strip_up $net $sx $y
+            # a short strip over an open ring side gets the Metal1 area it lacks
+            if {$i == 0 && !$left} {
+                rect metal1 [expr {$x - $ix - 0.23}] [expr {$y - $strip_half}] [expr {$sx}] [expr {$y + $strip_half}]
+            }
+            if {$i == $count - 1 && !$right} {
+                rect metal1 [expr {$sx}] [expr {$y - $strip_half}] [expr {$x + $ix + 0.23}] [expr {$y + $strip_half}]
+            }
+        }
+    }
+
+    # The lower gate contact is an island of Metal1 under the minimum area.
+    if {$narrow} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - $iy - 0.2}] [expr {$x + 0.13}] [expr {$y - $pad_low}]
+    } elseif {$nf == 1} {
+        rect metal1 [expr {$x - 0.45}] [expr {$y - $pad_high}] [expr {$x + 0.45}] [expr {$y - $pad_low}]
+    }
+
+    # gate up over the ring and over to a column above the ring's right side
+    if {$gate ne ""} {
+        set jog [expr {$y + $iy + 0.5}]
+        set column [expr {$x + $ix + 0.15}]
+        rect metal1 [expr {$x - 0.1}] [expr {$y + $pad_low}] [expr {$x + 0.1}] [expr {$jog + 0.1}]
+        rect metal1 [expr {$x - 0.1}] [expr {$jog - 0.1}] [expr {$column + 0.1}] [expr {$jog + 0.1}]
+        gate_up $gate $column [expr {$jog - 0.1}]
+    }
+    return [list [expr {$x - $outer}] [expr {$x + $outer}] [expr {2 * $iy + 0.6}]]
+}
+
+# Places devices left to right, 0.5 um apart.
+set cursor 1.5
+proc next {name type w l nf strips gate bulk args} {
+    global cursor
+    if {[dict exists $args narrow] && [dict get $args narrow]} {
+        set half 1.03
+    } else {
+        set half [expr {$nf * 0.255 + 0.66}]
+    }
+    set x [expr {$cursor + $half}]
+    mos $name $type $x $w $l $nf $strips $gate $bulk {*}$args
+    set cursor [expr {$x + $half + 0.5}]
+    return $x
+}
+
+# boost-well PMOS
+set boost_left $cursor
+next Mchg pmos 2 0.13 1 {VDD2 boost} gate boost
+set mpu_x [next Mpu pmos 2 0.13 1 {ptop boost} gate boost]
+next Mtop pmos 1 0.13 1 {gate boost} ptop boost
+set boost_right [expr {$cursor - 0.5}]
+
+# sampling switch, gate fed at the middle of its ten fingers
+set cursor [expr {$cursor + 1.0}]
+set ms_left $cursor
+set ms_x [expr {$cursor + 3.21}]
+mos Ms nmos $ms_x 5 0.13 10 {PAD HOLD PAD HOLD PAD HOLD PAD HOLD PAD HOLD PAD} "" VSS2
+set ms_y 3.24
+rect metal1 [expr {$ms_x - 2.55}] [expr {$ms_y + 2.8}] [expr {$ms_x + 2.55}] [expr {$ms_y + 3.64}]
+rect metal1 [expr {$ms_x - 0.5}] [expr {$ms_y + 3.64}] [expr {$ms_x + 0.5}] [expr {[dict get $track_y gate] - 0.45}]
+rect metal1 [expr {$ms_x - 0.15}] [expr {[dict get $track_y gate] - 0.45}] [expr {$ms_x + 0.15}] [expr {[dict get $track_y gate] - 0.15}]
+gate_up gate $ms_x [expr {[dict get $track_y gate] - 0.45}]
+set cursor [expr {$ms_x + 3.21 + 0.5}]
+
+# bottom plate, top plate and gate discharge
+next Min nmos 4 0.13 1 {PAD cbot} gate VSS2
+next Mpb nmos 0.3 0.13 1 {ptop cbot} gate VSS2 left 0 right 0
+next Mpd nmos 2 0.13 1 {ptop cbot} PHI1 VSS2
+set cbot_x [next Mcbn nmos 4 0.13 1 {cbot VSS2} late VSS2]
+next Moff1 nmos 5 0.13 2 {off gate off} VDD2 VSS2 evens 0
+next Moff2 nmos 5 0.13 2 {VSS2 off VSS2} PHI1B VSS2 evens 0
+next Moffd nmos 2.5 0.13 2 {off off off} compensate VSS2
+next Mcn nmos 1 0.13 1 {compensate VSS2} PHI1B VSS2
+
+# delay stages and latch, NMOS
+next Md1n nmos 0.3 0.13 1 {late_n VSS2} PHI1B VSS2 left 0
+next Mr1n nmos 0.15 0.3 1 {release_n VSS2} PHI1 VSS2 narrow 1 left 0 bottom 0
+next Mq1n nmos 2 0.13 1 {late late_stack} late_n VSS2
+next Mq2n nmos 2 0.13 1 {late_stack VSS2} late_inverse VSS2
+next Mi1n nmos 0.6 0.13 1 {late_inverse inverse_stack} release_n VSS2
+next Mi2n nmos 0.6 0.13 1 {inverse_stack VSS2} late VSS2
+set vss_right [expr {$cursor - 0.5}]
+
+# delay stages and latch, PMOS
+set cursor [expr {$cursor + 1.0}]
+set vdd_left $cursor
+next Mcp pmos 2 0.13 1 {compensate VDD2} PHI1B VDD2
+next Md1p pmos 0.5 0.13 1 {late_n VDD2} PHI1B VDD2
+next Mr1p pmos 0.15 0.3 1 {release_n VDD2} PHI1 VDD2 narrow 1 left 0 bottom 0
+next Mq1p pmos 1 0.13 1 {late VDD2} late_n VDD2
+next Mq2p pmos 1 0.13 1 {late VDD2} late_inverse VDD2
+next Mi1p pmos 0.5 0.13 1 {late_inverse VDD2} release_n VDD2
+next Mi2p pmos 0.5 0.13 1 {late_inverse VDD2} late VDD2
+set vdd_right [expr {$cursor - 0.5}]
+
+# wells and rails
+rect nwell [expr {$boost_left - 0.31}] -0.31 [expr {$boost_right + 0.31}] 3.79
+rect nwell [expr {$vdd_left - 0.31}] -0.31 [expr {$vdd_right + 0.31}] 3.79
+rect metal1 $boost_left $rail_bottom $boost_right $rail_top
+rect metal1 $ms_left $rail_bottom $vss_right $rail_top
+set vdd_tap [expr {$vdd_right + 0.6}]
+rect metal1 $vdd_left $rail_bottom [expr {$vdd_tap + 0.15}] $rail_top
+rect metal2 [expr {$vdd_tap - 0.1}] $rail_y [expr {$vdd_tap + 0.1}] [expr {[dict get $track_y VDD2] + 0.15}]
+via via1 metal1 metal2 $vdd_tap $rail_y
+via via2 metal2 metal3 $vdd_tap [dict get $track_y VDD2]
+note_track VDD2 $vdd_tap
+
+# boost capacitor, 2 x 2 units with both plates joined across the columns
+set cap_floor 20.1
+set cb_x [expr {$ms_left + 0.5 + 9.0}]
+set cb_y [expr {$cap_floor + 19.76}]
+place sg13g2::cap_cmim Cb $cb_x $cb_y w 18.26 l 18.26 nx 2 ny 2
+foreach row {-10.03 10.03} {
+    set y [expr {$cb_y + $row}]
+    rect metal5 [expr {$cb_x - 0.3}] [expr {$y - 0.5}] [expr {$cb_x + 0.3}] [expr {$y + 0.5}]
+    rect metal6 [expr {$cb_x - 1.1}] [expr {$y - 0.82}] [expr {$cb_x + 1.1}] [expr {$y + 0.82}]
+}
+
+# top plate to the boost well, from the left column's lower tab
+set tab_x [expr {$cb_x - 10.03}]
+rect metal6 [expr {$tab_x - 0.82}] 18.16 [expr {$tab_x + 0.82}] [expr {$cap_floor - 0.1}]
+rect metal5 [expr {$tab_x - 0.31}] 17.98 [expr {$tab_x + 0.31}] 19.2
+top_via $tab_x 18.89
+via via4 metal4 metal5 $tab_x 18.18
+rect metal4 $mpu_x 18.03 $tab_x 18.33
+rail_drop $mpu_x 18.33
+
+# bottom plate to the cbot track, from the margin outside the MIM
+set cbot_drop [expr {$cb_x - 3.0}]
+via via4 metal4 metal5 $cbot_drop [expr {$cap_floor + 0.3}]
+cap_drop cbot $cbot_drop [expr {$cap_floor + 0.45}]
+
+# delay and latch capacitors, bottom plates joined on VSS2
+set cap_x [expr {$cb_x + 19.76 + 0.9}]
+set small_left $cap_x
+foreach {name size net} {Cq 7 late Cr1 4 release_n Cd1 3 late_n Ci 2 late_inverse} {
+    set half [expr {$size / 2.0 + 0.6}]
+    set x [expr {$cap_x + $half}]
+    set y [expr {$cap_floor + $half}]
+    place sg13g2::cap_cmim $name $x $y w $size l $size
+    rect metal6 [expr {$x - 0.82}] 18.16 [expr {$x + 0.82}] [expr {$y - $size / 2.0 + 0.5}]
+    rect metal5 [expr {$x - 0.31}] 17.98 [expr {$x + 0.31}] 19.2
+    top_via $x 18.89
+    via via4 metal4 metal5 $x 18.18
+    cap_drop $net $x 18.33
+    set cap_x [expr {$x + $half + 0.6}]
+}
+rect metal5 $small_left $cap_floor [expr {$cap_x - 0.6}] [expr {$cap_floor + 3.2}]
+set vss_drop [expr {$small_left + 0.3}]
+via via4 metal4 metal5 $vss_drop [expr {$cap_floor + 1.6}]
+rail_drop $vss_drop [expr {$cap_floor + 1.75}]
+
+# tracks
+dict for {net xs} $track_x {
+    set y [dict get $track_y $net]
+    set half 0.15
+    if {[dict exists $track_width $net]} {
+        set half [expr {[dict get $track_width $net] / 2.0}]
+    }
+    set xs [lsort -real $xs]
+    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.15}] [expr {$y + $half}]
+}
+
+# labels
+proc tag {name layer x y {port 0}} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    if {$port} {
+        select area label
+        port make
+        select clear
+    }
+}
+foreach {net port} {PAD 1 HOLD 1 PHI1 1 PHI1B 1 gate 0 cbot 0 ptop 0 off 0 late_n 0
+    late 0 release_n 0 late_inverse 0 late_stack 0 inverse_stack 0 compensate 0} {
+    set xs [lsort -real [dict get $track_x $net]]
+    tag $net metal3 [lindex $xs 0] [dict get $track_y $net] $port
+}
+tag VDD2 metal1 [expr {$vdd_left + 0.5}] $rail_y 1
+tag VSS2 metal1 [expr {$ms_left + 0.5}] $rail_y 1
+tag boost metal1 [expr {$boost_left + 0.5}] $rail_y
+
+gds write bootswitch
+quit -noprompt
