@@ -27,7 +27,7 @@ $(RTL_OUT)/halo_ctrl.spice: $(RTL_OUT)/halo_ctrl.json rtl/spice_netlist.py
 # drawn core
 # Each script runs in a folder of its own, where Magic also writes the
 # generated device cells, and leaves BLOCK.gds there.
-layout: $(DRAWN:%=$(LAYOUT_OUT)/%/%.gds)
+layout: $(foreach block,$(DRAWN),$(LAYOUT_OUT)/$(block)/$(block).gds)
 
 $(LAYOUT_OUT)/%.gds:
 	rm -rf $(LAYOUT_OUT)/$(*D)

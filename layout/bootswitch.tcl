@@ -82,6 +82,17 @@ proc rail_drop {x ytop} {
     via via1 metal1 metal2 $x [expr {$rail_y + 0.15}]
 }
 
+# Top plate out past the bottom plate in TopMetal1, down to a Metal5 island
+# below the capacitors, and on to Metal4
+set island_y 18.18
+proc top_plate {x ytop} {
+    global island_y
+    rect metal6 [expr {$x - 0.82}] [expr {$island_y - 0.02}] [expr {$x + 0.82}] $ytop
+    rect metal5 [expr {$x - 0.31}] [expr {$island_y - 0.2}] [expr {$x + 0.31}] [expr {$island_y + 1.02}]
+    top_via $x [expr {$island_y + 0.71}]
+    via via4 metal4 metal5 $x $island_y
+}
+
 # Metal4 from a capacitor down to its track
 proc cap_drop {net x ytop} {
     global track_y
@@ -91,11 +102,10 @@ proc cap_drop {net x ytop} {
     note_track $net $x
 }
 
-# One transistor in its guard ring. The ring has no metal on top, so the
-# gate leaves upwards over it. Strips are listed left to right as the nets
-# of the device's drain and source fingers; a strip on the bulk net at the
-# edge is strapped to the ring instead of going up. Options: narrow (W 0.15,
-# L 0.3 with the poly contact moved out), open sides of the ring.
+# One transistor in its guard ring, centered at x. The ring has no metal on
+# top, so the gate leaves upwards over it. The strips give the nets of the
+# source and drain fingers from left to right, and an outer strip on the
+# bulk net is strapped to the ring instead of going up.
 proc mos {name type x w l nf strips gate bulk args} {
     global rail_top
     set opts [dict merge {narrow 0 evens 1 left 1 right 1 bottom 1} $args]
@@ -104,6 +114,8 @@ proc mos {name type x w l nf strips gate bulk args} {
     set right [dict get $opts right]
     set bottom [dict get $opts bottom]
 
+    # At W 0.15 the generator puts the poly contact's Metal1 0.17 um from the
+    # diffusion contacts, so the contact is moved out by 0.06 um.
     if {$narrow} {
         set ix 0.73
         set iy 0.575
@@ -122,7 +134,6 @@ proc mos {name type x w l nf strips gate bulk args} {
         set extra {conn_gates 1}
     }
     set y [expr {$iy + 0.3}]
-    set outer [expr {$ix + 0.3}]
     place sg13g2::sg13_lv_$type $name $x $y w $w l $l nf $nf guard 1 \
         viagate 0 full_metal 0 gtc 0 glc $left grc $right gbc $bottom \
         evens [dict get $opts evens] {*}$extra
@@ -150,7 +161,8 @@ proc mos {name type x w l nf strips gate bulk args} {
         set net [lindex $strips $i]
         set sx [expr {$x + ($i - ($count - 1) / 2.0) * $pitch}]
         if {$net eq $bulk && ($i == 0 || $i == $count - 1)} {
-            # short strap, so that no wide Metal1 runs beside the next strip
+            # The strap is kept short, so that no wide Metal1 runs beside the
+            # next strip, which is only 0.21 um away.
             set strap [expr {min($strip_half, 0.4)}]
             if {$i == 0} {
                 rect metal1 [expr {$x - $ix - 0.07}] [expr {$y - $strap}] [expr {$sx - 0.15}] [expr {$y + $strap}]
@@ -160,7 +172,7 @@ proc mos {name type x w l nf strips gate bulk args} {
             rect metal2 [expr {$sx - 0.1}] [expr {$y - 0.45}] [expr {$sx + 0.1}] [expr {$y + 0.3}]
         } else {
             strip_up $net $sx $y
-            # a short strip over an open ring side gets the Metal1 area it lacks
+            # A narrow strip reaches over the open ring side for its Metal1 area.
             if {$i == 0 && !$left} {
                 rect metal1 [expr {$x - $ix - 0.23}] [expr {$y - $strip_half}] [expr {$sx}] [expr {$y + $strip_half}]
             }
@@ -185,10 +197,10 @@ proc mos {name type x w l nf strips gate bulk args} {
         rect metal1 [expr {$x - 0.1}] [expr {$jog - 0.1}] [expr {$column + 0.1}] [expr {$jog + 0.1}]
         gate_up $gate $column [expr {$jog - 0.1}]
     }
-    return [list [expr {$x - $outer}] [expr {$x + $outer}] [expr {2 * $iy + 0.6}]]
+    return $y
 }
 
-# Places devices left to right, 0.5 um apart.
+# devices left to right, 0.5 um apart
 set cursor 1.5
 proc next {name type w l nf strips gate bulk args} {
     global cursor
@@ -206,28 +218,26 @@ proc next {name type w l nf strips gate bulk args} {
 # boost-well PMOS
 set boost_left $cursor
 next Mchg pmos 2 0.13 1 {VDD2 boost} gate boost
-set mpu_x [next Mpu pmos 2 0.13 1 {ptop boost} gate boost]
+next Mpu pmos 2 0.13 1 {ptop boost} gate boost
 next Mtop pmos 1 0.13 1 {gate boost} ptop boost
 set boost_right [expr {$cursor - 0.5}]
 
-# sampling switch, gate fed at the middle of its ten fingers
+# sampling switch, its gate bar fed at the middle of the ten fingers
 set cursor [expr {$cursor + 1.0}]
 set ms_left $cursor
 set ms_x [expr {$cursor + 3.21}]
-mos Ms nmos $ms_x 5 0.13 10 {PAD HOLD PAD HOLD PAD HOLD PAD HOLD PAD HOLD PAD} "" VSS2
-set ms_y 3.24
-rect metal1 [expr {$ms_x - 2.55}] [expr {$ms_y + 2.8}] [expr {$ms_x + 2.55}] [expr {$ms_y + 3.64}]
-rect metal1 [expr {$ms_x - 0.5}] [expr {$ms_y + 3.64}] [expr {$ms_x + 0.5}] [expr {[dict get $track_y gate] - 0.45}]
-rect metal1 [expr {$ms_x - 0.15}] [expr {[dict get $track_y gate] - 0.45}] [expr {$ms_x + 0.15}] [expr {[dict get $track_y gate] - 0.15}]
-gate_up gate $ms_x [expr {[dict get $track_y gate] - 0.45}]
+set ms_y [mos Ms nmos $ms_x 5 0.13 10 {PAD HOLD PAD HOLD PAD HOLD PAD HOLD PAD HOLD PAD} "" VSS2]
+set feed [expr {[dict get $track_y gate] - 0.45}]
+rect metal1 [expr {$ms_x - 0.15}] [expr {$ms_y + 2.7}] [expr {$ms_x + 0.15}] $feed
+gate_up gate $ms_x $feed
 set cursor [expr {$ms_x + 3.21 + 0.5}]
 
-# bottom plate, top plate and gate discharge
+# bottom plate, top plate and gate discharge, gate-net devices first
 next Min nmos 4 0.13 1 {PAD cbot} gate VSS2
 next Mpb nmos 0.3 0.13 1 {ptop cbot} gate VSS2 left 0 right 0
-next Mpd nmos 2 0.13 1 {ptop cbot} PHI1 VSS2
-set cbot_x [next Mcbn nmos 4 0.13 1 {cbot VSS2} late VSS2]
 next Moff1 nmos 5 0.13 2 {off gate off} VDD2 VSS2 evens 0
+next Mpd nmos 2 0.13 1 {ptop cbot} PHI1 VSS2
+next Mcbn nmos 4 0.13 1 {cbot VSS2} late VSS2
 next Moff2 nmos 5 0.13 2 {VSS2 off VSS2} PHI1B VSS2 evens 0
 next Moffd nmos 2.5 0.13 2 {off off off} compensate VSS2
 next Mcn nmos 1 0.13 1 {compensate VSS2} PHI1B VSS2
@@ -253,7 +263,7 @@ next Mi1p pmos 0.5 0.13 1 {late_inverse VDD2} release_n VDD2
 next Mi2p pmos 0.5 0.13 1 {late_inverse VDD2} late VDD2
 set vdd_right [expr {$cursor - 0.5}]
 
-# wells and rails
+# wells over the tallest PMOS ring, and rails
 rect nwell [expr {$boost_left - 0.31}] -0.31 [expr {$boost_right + 0.31}] 3.79
 rect nwell [expr {$vdd_left - 0.31}] -0.31 [expr {$vdd_right + 0.31}] 3.79
 rect metal1 $boost_left $rail_bottom $boost_right $rail_top
@@ -265,7 +275,8 @@ via via1 metal1 metal2 $vdd_tap $rail_y
 via via2 metal2 metal3 $vdd_tap [dict get $track_y VDD2]
 note_track VDD2 $vdd_tap
 
-# boost capacitor, 2 x 2 units with both plates joined across the columns
+# boost capacitor over the boost PMOS and M_S, 2 x 2 units with both plates
+# joined across the columns
 set cap_floor 20.1
 set cb_x [expr {$ms_left + 0.5 + 9.0}]
 set cb_y [expr {$cap_floor + 19.76}]
@@ -278,12 +289,10 @@ foreach row {-10.03 10.03} {
 
 # top plate to the boost well, from the left column's lower tab
 set tab_x [expr {$cb_x - 10.03}]
-rect metal6 [expr {$tab_x - 0.82}] 18.16 [expr {$tab_x + 0.82}] [expr {$cap_floor - 0.1}]
-rect metal5 [expr {$tab_x - 0.31}] 17.98 [expr {$tab_x + 0.31}] 19.2
-top_via $tab_x 18.89
-via via4 metal4 metal5 $tab_x 18.18
-rect metal4 $mpu_x 18.03 $tab_x 18.33
-rail_drop $mpu_x 18.33
+top_plate $tab_x [expr {$cap_floor - 0.1}]
+set boost_drop [expr {$boost_right - 0.3}]
+rect metal4 $boost_drop [expr {$island_y - 0.15}] $tab_x [expr {$island_y + 0.15}]
+rail_drop $boost_drop [expr {$island_y + 0.15}]
 
 # bottom plate to the cbot track, from the margin outside the MIM
 set cbot_drop [expr {$cb_x - 3.0}]
@@ -298,11 +307,8 @@ foreach {name size net} {Cq 7 late Cr1 4 release_n Cd1 3 late_n Ci 2 late_invers
     set x [expr {$cap_x + $half}]
     set y [expr {$cap_floor + $half}]
     place sg13g2::cap_cmim $name $x $y w $size l $size
-    rect metal6 [expr {$x - 0.82}] 18.16 [expr {$x + 0.82}] [expr {$y - $size / 2.0 + 0.5}]
-    rect metal5 [expr {$x - 0.31}] 17.98 [expr {$x + 0.31}] 19.2
-    top_via $x 18.89
-    via via4 metal4 metal5 $x 18.18
-    cap_drop $net $x 18.33
+    top_plate $x [expr {$y - $size / 2.0 + 0.5}]
+    cap_drop $net $x [expr {$island_y + 0.15}]
     set cap_x [expr {$x + $half + 0.6}]
 }
 rect metal5 $small_left $cap_floor [expr {$cap_x - 0.6}] [expr {$cap_floor + 3.2}]
