@@ -48,10 +48,10 @@ plots: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-sample: rtl
+sample: rtl layout
 	$(SIGNOFF) sim signoff/halo.toml sample --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run signoff/halo.toml
 
 # Crossings of the specification's ranges, outside sign-off; the design review
@@ -60,12 +60,18 @@ crossings: rtl layout
 	mkdir -p build
 	$(SIGNOFF) run bench/crossings.toml 2>&1 | tee build/crossings.log
 
-# Sign-off, the open items and the tests, as CI runs them. The tests run even
-# after a failed sign-off, and either failure fails the target.
-check: rtl
+# Sign-off of every configuration, the open items and the tests, as CI runs
+# them. Everything runs even after a failure, and any failure fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: rtl layout
 	@set -o pipefail; status=0; \
-	$(SIGNOFF) run signoff/halo.toml 2>&1 | tee build/signoff.log || status=1; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
+	  echo; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 

@@ -115,3 +115,43 @@ change to the switch, gmin stepping failed with NaN in the clamp and detector
 nodes, even with the 1 Tohm shunt. The sample bench now starts from an empty
 part with VDD2 ramped up in 10 ns, as the conversion bench does, and the
 shunt is gone.
+
+Power-up bench from ngspice's fallback state
+--------------------------------------------
+The powerup bench started its transient from a computed operating point, which
+ngspice found at the cold corners only through its transient fallback, so the
+state at the start of the ramp was whatever that fallback left. The bench now
+starts from an empty part with the pad at 0.6 V through 200 ohm and VDD2 at
+0 V, waits 10 us, and takes the peak from the start of the ramp. The pad's
+first edge fires the clamp for a moment, and by 5 us VDD2_E sits at 0.598 to
+0.600 V and GC below 0.2 mV at every corner (hand runs at 5 and 10 us gave the
+same figures at ss_cold and ff_hot).
+
+Device probes lost in extraction
+--------------------------------
+The ramp benches read Mclamp's current from its ids probe and the power-up
+bench its threshold from the vth probe. An extracted netlist renumbers the
+devices, so both probes stop working once the clamp is drawn, and the clamp's
+VSS2 pin also carries the hold-down resistor's current, up to 80 uA on a pad
+ramp. Mclamp's source is now a port of its own, CLAMP_SOURCE, returned to VSS2
+through its own resistor in halo_cell, and the benches read the current in that
+resistor. The vth probe and the clamp_probe row, which checked the ids probe
+against the drain current, are gone with them.
+
+Poly resistor not seen in the drawn clamp
+-----------------------------------------
+Magic writes the rppd hold-down resistor without the EXTBlock layer, and LVS
+did not see the resistor as a device. layout/extblock.py adds EXTBlock around
+the resistor body and its heads, grown by 0.18 um, in a copy of Magic's GDS,
+and only that copy becomes clamp.gds, so a failed step leaves no layout.
+
+Generator defaults against the DRC deck
+---------------------------------------
+The kit's Magic generators at their defaults failed the KLayout deck in several
+ways. Multi-finger devices gave Metal2 islands over the gate contacts (M2.d)
+and gate pads of neighbouring fingers 0.18 um apart (M1.b), so every device
+uses ``conn_gates 1``. The 0.15 um wide, 0.3 um long delay devices of the
+switch had their poly contact's Metal1 0.17 um from the diffusion contacts
+(M1.b) and take ``gate_to_polycont 0.28``. Narrow source and drain strips stay
+under the minimum Metal1 area (M1.d) until they are widened, and source-to-ring
+straps taller than 0.8 um meet the wide-Metal1 spacing rule (M1.e).
