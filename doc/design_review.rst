@@ -4,9 +4,15 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and saw only the requirements and the plan. They worked concrete cases by
 hand and reported faults that they could show. A second reading of the plan
-added the cases R1 to R5, and building the cell added O1. Every number in the
-"Result" column comes from the schematic with estimated wire loads, from the
-run named in the table below the findings, unless the entry says otherwise.
+added the cases R1 to R5, and building the cell added O1. Before the core was
+drawn, one more reviewer read the plan of the drawn core and of the model and
+found 14 to 18.
+
+The clamp, the detector and the bootstrapped switch are now drawn, and every
+run of the whole cell simulates their extracted netlists (capacitance only),
+with the phase generator, the hold array and the control logic as schematics
+with estimated wire loads. Each number in the "Result" column comes from the
+run named in the section Runs, unless the entry says otherwise.
 
 Findings
 --------
@@ -30,8 +36,8 @@ Findings
        by two small well-select PMOS.
      - stress row at every corner, with gc_min_v; a planted fault that puts
        the well back on VDD2_E
-     - pad peak 1.71 to 2.31 V (ss_hot). The planted fault is not built yet
-       and is listed as open.
+     - pad peak 1.67 to 2.37 V (ss_hot). The planted fault (finding 14)
+       takes it to 2.69 to 6.86 V and fails four of the five corners.
    * - 2
      - Mp1 at W/L 40 (5.2 um) gives about 3 mA, but GC (about 1.1 pF) needs
        10 to 16 mA to reach 2 V within 200 ps, so the pad overshoots.
@@ -47,7 +53,8 @@ Findings
      - serious
      - The timer is judged at GC, and the mismatch run covers tt and ff_cold.
      - clamp_timer and clamp_timer_mismatch rows (see O1)
-     - margin 0.116 V at ss_hot, at least 0.141 V over 20 mismatch samples
+     - margin at least 0.131 V (ss_cold), at least 0.145 V over 20 mismatch
+       samples
    * - 4
      - With Ron of 100 to 130 ohm, M_S's Ron moves by 15 to 130 ohm over the
        input at ss_cold, which alone gives 52 to 69 dB.
@@ -55,16 +62,17 @@ Findings
      - M_S for at most 40 ohm at mid-range and 11 ohm of change; C_B at
        least 1 pF.
      - switch bench at every corner; sfdr row
-     - M_S 50 um, C_B 2 pF. At ss_cold Ron is 22.7 ohm at 0.6 V and changes by
-       8.4 ohm. SFDR is 70.7 dB at ss_cold and 82.3 dB at tt.
+     - M_S 50 um, C_B 2 pF. At ss_cold Ron is 23.4 ohm at 0.6 V and changes by
+       8.9 ohm. SFDR is 69.9 dB at ss_cold and 80.4 dB at tt.
    * - 5
      - With only about 30 fF from HOLD to ground, M_S's turn-off steps HOLD
        and BOT 0.16 to 0.52 V below VSS2, and Mb refills BOT backwards.
      - serious
      - A common-mode capacitor from HOLD to VSS2.
      - hold_common_mode row (sample.bot_min_v)
-     - C_CM is 3 pF. BOT stays above -44 mV (ss_hot). At 1 and 2 pF it went
-       to -71 and -52 mV (hand runs).
+     - C_CM is 3 pF. BOT stays above -48.3 mV (ss_hot), down from -44 mV on
+       the schematic before the switch was drawn, so the margin is now thin.
+       At 1 and 2 pF it went to -71 and -52 mV (hand runs on the schematic).
    * - 6
      - The model had no term for the delay from CLK's fall to Mb opening,
        worth 3 to 4.3 mV on the input's steepest slope.
@@ -79,14 +87,15 @@ Findings
      - minor
      - Shares rebalanced to 0.15 mV in phase and 0.13 mV in quadrature.
      - sfdr_worst stretch row
-     - worst 70.7 dB (ss_cold), so the 66 dB stretch is met on the schematic
+     - worst 69.9 dB (ss_cold), so the 66 dB stretch is met with the core
+       extracted
    * - 8
      - The 0.5 A stretch had no budget; 400 um carries about 0.42 A at the
        allowed voltage at ss_hot.
      - minor
      - 500 um if the stretch is chased.
      - stress_strong stretch row
-     - 400 um kept, because 3.13 V at ss_hot already meets 3.3 V. Mclamp's
+     - 400 um kept, because 3.23 V at ss_hot meets 3.3 V. Mclamp's
        4.9 uA of leakage at ff_hot, 125 C (hand run) scaled to 500 um would be
        about 6.2 uA, over its 6 uA share.
    * - 9
@@ -96,25 +105,27 @@ Findings
      - The rule is stated for Vgs, Vgd and junctions, with M_S's gate-to-bulk
        voltage and the n-well on the boost node as expected exceptions.
      - switch_vgs, switch_vgd and bootstrap_stress rows
-     - M_S sees at most 1.18 V (ff_cold). The devices gated by PHI1 or PHI1B
-       still see the phases' own overshoot, 1.019 to 1.028 times VDD2, after
-       three attempts; bootstrap_stress is open.
+     - M_S sees at most 1.17 V (ff_cold). Every device of the switch, the
+       phase generator and the hold array stays at or below 1.48 V (ff_hot)
+       against the 1.65 V of the device_stress row. Against VDD2 the switch's
+       devices reach 1.048 to 1.058 times VDD2 with the switch drawn (1.019 to
+       1.028 on the schematic), so bootstrap_stress stays open after its three
+       attempts.
    * - 10
      - A power-up transient started with uic begins with VDD2_E at 0 V, which
        fires Mp1 for a reason that silicon never sees.
      - note
      - The powerup bench starts from a computed operating point.
      - powerup and powerup_mismatch rows
-     - peak Mclamp current 2.9 uA (ff_hot, 10 us). At the cold corners ngspice
-       finds that operating point only through its transient fallback, with
-       VDD2_E at the pad's 0.6 V.
+     - peak Mclamp current 2.9 uA (ff_hot, 10 us), at most 0.033 uA over 20
+       mismatch samples. The bench now starts from an empty part (O2).
    * - 11
      - The CI estimate was low.
      - note
      - Restated at about 25 minutes on 8 cores.
      - CI wall time
-     - ``.ci/run`` in a clean clone took 8 min 25 s on 8 cores (64
-       CPU-minutes), sign-off and tests included
+     - ``.ci/run`` in a clean clone took 13 min 16 s on 8 cores (95
+       CPU-minutes), every configuration and the tests included
    * - 12
      - With the pad within a threshold of VDD2, Mp3 is off and VDD2_E is held
        only by leakage balance.
@@ -135,8 +146,9 @@ Findings
      - serious
      - A 1 kohm rppd resistor from GC to VSS2.
      - pad_ramp row, 1 and 10 us ramps to 1.32 V
-     - at most 7.2 uA (ff_hot, 1 us). Without the resistor 3555 uA at tt
-       (hand run).
+     - at most 7.2 uA (ff_hot, 1 us), and 12.9 uA with the resistor at its
+       wcs value (crossing ff_hot_wcs). Without the resistor 3555 uA at tt
+       (hand run on the schematic).
    * - R2
      - The stress figure had no pad-to-clamp metal, so a real pad could exceed
        3.0 V while the bench passes.
@@ -144,8 +156,8 @@ Findings
      - The estimated route, 0.45 ohm to the clamp and 0.22 ohm of VSS2 return,
        stands in series with the clamp in the top level, so every bench has it.
      - stress and stress_strong rows
-     - all stress figures above include it. The values are estimates until the
-       core is drawn.
+     - every stress figure includes it, now with the clamp's drawn buses added
+       (finding 18)
    * - R3
      - BOT is grounded in track, so the SAR's first trial at mid-scale drives
        it to about -0.4 V for a 1.0 V sample, and Mb conducts backwards.
@@ -155,7 +167,7 @@ Findings
      - convert_common_mode and convert_drift rows
      - BOT stays above -23 mV and drifts at most 0.86 mV in 100 ns (ss_hot,
        Mb's leakage). Without the lift BOT sits at -0.20 V and drifts 1.4 mV
-       (tt, hand run).
+       (tt, hand run on the schematic).
    * - R4
      - A 16-sample model record at 31/64 fs sweeps only 84 degrees of the
        sine, so a model error above 3 mV can pass.
@@ -182,13 +194,188 @@ Findings
      - clamp_timer rows
      - see finding 3. The window ends with the pulse's flat top (0.3 to
        2.3 ns), because GC follows the pad down once the source falls.
+   * - 14
+     - A planted fault that patches only the detector's schematic never
+       reaches the simulation once the detector has its layout key, because
+       the stress row simulates the extracted netlist of the unchanged layout.
+     - serious
+     - A slip in a drawn block is planted in both its schematic and its
+       layout script and rebuilt with ``make layout``. A slip in the layout
+       alone is caught by that block's DRC or LVS.
+     - detector_well fault (Mp2's well on VDD2_E) against the stress row;
+       clamp_strap fault (the strap loop one strip short) against the clamp's
+       LVS
+     - The detector_well fault takes the pad peak to 2.69 to 6.86 V and fails
+       the stress row at four of the five corners. The clamp_strap fault fails
+       the clamp's LVS, with one Mclamp drain on a net of its own.
+   * - 15
+     - The model had no track lag. HOLD carries about 6 pF, so the held
+       sample lags the source by about 1.5 ns, 19 mV on the steepest slope.
+     - serious
+     - Track is a one-pole filter from the source with tau fitted at each
+       corner from a bench with the pad's own load.
+     - model_agreement row
+     - not built yet; the model is listed as open
+   * - 16
+     - Without device probes, the clamp's VSS2 return current also carries
+       the hold-down resistor's current, up to 80 uA on a pad ramp, so
+       pad_ramp and the power-up rows would fail on current that is not
+       Mclamp's. The vth probe would void the power-up run.
+     - serious
+     - Mclamp's source is a port of its own (CLAMP_SOURCE) with its own
+       return resistor in halo_cell, and the source net has no substrate
+       tie. The vth probe and the clamp_probe row are gone.
+     - powerup, powerup_mismatch and pad_ramp rows on the extracted clamp
+     - peak Mclamp current at most 2.9 uA in power-up (ff_hot) and 7.2 uA on
+       a pad ramp (ff_hot, 1 us), read in the return resistor of the
+       extracted clamp
+   * - 17
+     - CI did not close with the model bench and its fault on top of the
+       extracted core: about 265 CPU-minutes.
+     - serious
+     - Budget of about 150 CPU-minutes, the model as one whole-cell record
+       and block benches a corner, its fault on the shortest row.
+     - CI wall and CPU time with each landing
+     - 95 CPU-minutes and 13 min 16 s on 8 cores for the whole of
+       ``.ci/run``, without the model, the logic and the flow, which are not
+       built yet
+   * - 18
+     - Replacing the route estimates by the clamp's own drawn squares would
+       drop the route from the pad, and room-temperature sheet values
+       understate the metal at 125 C by about a third.
+     - minor
+     - The route estimates stay, the clamp's own buses are added to them at
+       the maximum sheet resistance, and each resistor carries 3500 ppm/K.
+     - stress and stress_strong rows
+     - 0.466 ohm to the clamp (0.45 route, 16 mohm of drawn plate and drain
+       strips) and 0.228 ohm of source return (0.22 route, 8 mohm drawn).
+       Pad peak at most 2.37 V at 0.3 A and 3.23 V at 0.5 A (ss_hot).
+   * - O2
+     - The power-up bench started from an operating point that ngspice found
+       at the cold corners only through its transient fallback, so the state
+       at the start of the ramp was not defined.
+     - serious
+     - The bench starts from an empty part with the pad at 0.6 V and VDD2 at
+       0 V, waits 10 us, prints VDD2_E and GC at the start of the ramp, and
+       takes the peak from there.
+     - powerup and powerup_mismatch rows
+     - At the start of the ramp VDD2_E is 0.598 to 0.600 V and GC at most
+       0.15 mV at every corner and mismatch sample. A 5 us wait gave the same
+       figures at ss_cold and ff_hot (hand runs).
 
 Runs
 ----
 
-Unless an entry names a hand run, the results come from ``signoff run
-signoff/halo.toml`` on the schematic, all corners, as ``.ci/run`` ran it in a
-clean clone of this revision on 2026-12-22. The hand runs are ngspice runs of
-the project's own decks with the one change that the entry names, made while
-the blocks were being built, so a later change of another block can have moved
-them slightly.
+Unless an entry names a hand run, the results come from ``.ci/run`` in a
+clean clone of this revision on 2026-12-23, which runs ``signoff run`` on
+signoff/halo.toml (all corners, the clamp, the detector and the switch
+extracted, the phase generator, the hold array and the logic as schematics)
+and on the configurations of the three drawn blocks. The hand runs are ngspice
+runs of the project's own decks with the one change that the entry names, made
+while the blocks were being built, so a later change of another block can have
+moved them slightly.
+
+Crossings
+---------
+
+Each block's shortest bench was run once more at the crossings of the
+specification's ranges, outside sign-off, by ``make crossings``
+(bench/crossings.toml) on 2026-12-23, with the drawn core extracted. Every row
+was met. The corners are ss transistors at 1.32 V and -40 C (ss_cold_high),
+ff at 1.08 V and 125 C (ff_hot_low), ss transistors with bcs passives at
+1.08 V and -40 C (ss_cold_bcs), and ff with wcs passives at 1.32 V and 125 C
+(ff_hot_wcs), with tt for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - stress, pad peak at 0.3 A (at most 3.0 V)
+     - 1.93
+     - 1.97
+     - 1.96
+     - 1.99
+     - 1.95
+   * - clamp_timer, GC margin (at least 0 V)
+     - 0.153
+     - 0.131
+     - 0.187
+     - 0.129
+     - 0.189
+   * - pad_ramp, 1 us (at most 50 uA)
+     - 0.27
+     - 0.25
+     - 7.2
+     - 0.24
+     - 12.9
+   * - clamp alone, pad peak (at most 3.0 V)
+     - 1.70
+     - 1.80
+     - 1.67
+     - 1.81
+     - 1.66
+   * - detector alone, VDD2_E after 2 ns (at most 1.0 V)
+     - 0.392
+     - 0.403
+     - 0.382
+     - 0.435
+     - 0.359
+   * - switch alone, Ron at 0.6 V (at most 40 ohm)
+     - 17.3
+     - 13.8
+     - 23.6
+     - 24.7
+     - 16.9
+   * - switch_ron_mid (at most 40 ohm)
+     - 17.4
+     - 13.9
+     - 23.7
+     - 25.0
+     - 17.0
+   * - switch_ron_delta (at most 11 ohm)
+     - 4.3
+     - 3.3
+     - 5.6
+     - 10.4
+     - 2.2
+   * - phase_early (at least 0.15 ns)
+     - 0.37
+     - 0.33
+     - 0.42
+     - 0.50
+     - 0.33
+   * - phase_overlap (at least 0.15 ns)
+     - 0.42
+     - 0.38
+     - 0.45
+     - 0.59
+     - 0.34
+   * - device_stress (at most 1.65 V)
+     - 1.34
+     - 1.48
+     - 1.20
+     - 1.21
+     - 1.48
+   * - convert_common_mode (at least -50 mV)
+     - -17.9
+     - -17.5
+     - -18.6
+     - -15.8
+     - -19.7
+   * - convert_drift (within 1 mV)
+     - -0.003
+     - 0.000
+     - -0.67
+     - -0.014
+     - -0.56
+
+The one close figure is the change of M_S's Ron over the input with bcs
+capacitors at ss_cold, 10.4 ohm against 11, because the smaller C_B lowers the
+boost ratio where the transistors are slowest. An earlier run of the same
+configuration on the schematic, before the core was drawn and without the three
+block-alone rows, also met its ten rows.

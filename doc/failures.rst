@@ -102,6 +102,13 @@ The third circuit stands. What is left is the overshoot of PHI1 and PHI1B
 themselves (PHI1 reaches 1.110 V at ss_cold), which every device gated by a
 phase with its source on a rail sees in full. The row stays open.
 
+With the switch drawn and extracted the ratio rose to 1.048 to 1.058. The
+largest swings are now the gate against boost of Mchg and Mpu while the gate
+discharges at the end of track (ss_cold), and the latch's delay devices Mi1n
+and Mi1p at the first clock edge after start (tt). The device_stress row, on
+every device of the switch, the phase generator and the hold array in volts,
+stays at or below 1.48 V against the sg13_lv limit of 1.65 V.
+
 ngspice meas with a window past the end of the run
 --------------------------------------------------
 ``meas max`` with a window that ends after the run returns 0 and reports no

@@ -28,36 +28,58 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
 
 ## Results
 
-All figures come from the schematic (transistors, with estimated wire loads
-and the estimated clamp metal), from one run of `signoff run signoff/halo.toml`
-on the circuits of this revision (through `.ci/run` in a clean clone, 2026-12-22),
-over the five corners (tt 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at
--40 and 125 C). The core is not drawn yet, so nothing here is from an
-extracted layout, and the real-number model does not exist yet. Stress figures
-are channel conduction only, because the models have no parasitic npn, and
-are extrapolations beyond the 1.5 V to which the cards are fitted.
+The figures come from one run of `.ci/run` in a clean clone of this revision
+(2026-12-23), which runs `signoff run` on every configuration in signoff/ over
+the five corners (tt 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40
+and 125 C). The clamp, the detector and the bootstrapped switch are drawn, and
+every whole-cell row simulates their extracted netlists (capacitance only); the
+phase generator, the hold array and the control logic stay schematic with
+estimated wire loads. The metal of the stress path is resistors in the top
+level (route estimate plus the clamp's drawn buses at maximum sheet
+resistance). The real-number model does not exist yet. Stress figures are
+channel conduction only, because the models have no parasitic npn, and are
+extrapolations beyond the 1.5 V to which the cards are fitted.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 82.3 dB | 70.7 dB (ss_cold) |
-| Held gain | -1.0 to +0.2 dB | -0.010 dB | -0.014 dB (ff_hot) |
-| VDD2 current at 10 MS/s | at most 100 uA | 7.7 uA | |
+| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 80.4 dB | 69.9 dB (ss_cold) |
+| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.016 dB (ff_hot) |
+| VDD2 current at 10 MS/s | at most 100 uA | 9.2 uA | |
 | Start-up, samples after reset | at most 8 | 3 | 3 |
-| Pad peak, 0.3 A stress | at most 3.0 V | 1.93 V | 2.31 V (ss_hot) |
-| Pad peak, 0.5 A stress | at most 3.3 V (stretch) | 2.55 V | 3.13 V (ss_hot) |
-| Peak clamp current at power-up | at most 50 uA | 0.01 uA | 2.9 uA (ff_hot, 10 us) |
+| Pad peak, 0.3 A stress | at most 3.0 V | 1.93 V | 2.37 V (ss_hot) |
+| Pad peak, 0.5 A stress | at most 3.3 V (stretch) | 2.56 V | 3.23 V (ss_hot) |
+| Peak clamp current at power-up | at most 50 uA | 0.03 uA | 2.9 uA (ff_hot, 10 us) |
 | Pad leakage at 125 C, VDD2 off / on | at most 10 uA | 1.4 / 1.4 uA | 5.3 / 5.3 uA (ff) |
-| Lowest BOT in hold | at least -50 mV | -39 mV | -44 mV (ss_hot) |
-| Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open) | 1.021 | 1.028 (ss_cold) |
+| Lowest BOT in hold | at least -50 mV | -43 mV | -48 mV (ss_hot) |
+| Largest gate voltage of any switch, phase or hold device | at most 1.65 V | 1.34 V | 1.48 V (ff_hot) |
+| Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open) | 1.051 | 1.058 (ss_cold) |
+
+The drawn blocks each pass their own configuration (DRC, LVS, extraction and
+one row on the block alone at tt, ss and ff):
+
+| Block | Size | Row on the block alone | Worst (corner) |
+|---|---|---|---|
+| clamp | 28.4 x 22.7 um | pad peak at 0.3 A, Mp1 driving GC (at most 3.0 V) | 2.09 V (ss_hot) |
+| detector | 21.6 x 15.3 um | VDD2_E 2 ns after a 2 V pad edge (at most 1.0 V) | 0.44 V (ff_cold) |
+| bootswitch | 69.4 x 61.2 um | Ron at 0.6 V input (at most 40 ohm) | 23.2 ohm (ss_cold) |
+
+Layouts of the [clamp](doc/plots/clamp_layout.png), the
+[detector](doc/plots/detector_layout.png) and the
+[switch](doc/plots/bootswitch_layout.png) are rendered by `make plots`.
+
+The whole of `.ci/run` took 13 min 16 s on 8 cores and 95 CPU-minutes, within
+the budget of about 150 CPU-minutes that lets CI finish on a 2-core machine
+too (not run on one).
 
 The open items, with their reasons, are in `signoff/pending`. The review of
-the plan and its results are in `doc/design_review.rst`, and the design
-failures met on the way in `doc/failures.rst`.
+the plan and its results, with the runs at the crossings of the corners, are
+in `doc/design_review.rst`, and the design failures met on the way in
+`doc/failures.rst`.
 
 ## Use
 
-The sign-off tool `signoff` is needed, with ngspice, Yosys and the IHP SG13G2
-kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
+The sign-off tool `signoff` is needed, with ngspice, Yosys, Magic, Netgen,
+KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the open
 list.
 
@@ -65,18 +87,23 @@ Main job, the whole-cell sampling bench at typical, which prints the SFDR:
 
     make sample
 
-Tests (sign-off over every corner, the open items, and the measurement
-scripts' tests; this is what CI runs through `.ci/run`):
+Tests (sign-off of every configuration over its corners, the open items, and
+the measurement scripts' tests; this is what CI runs through `.ci/run`):
 
     make check
+
+`make layout` builds the drawn blocks under build/layout, `make plots` renders
+their images, and `make crossings` runs the crossings of the corners, which
+are not part of sign-off.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top level halo_cell |
+| layout/ | one Magic script a drawn block, and the image renderer |
 | rtl/ | the control logic and its synthesis to the kit's standard cells |
 | bench/ | ngspice decks and their measurement scripts |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the open items |
-| tests/ | tests of the measurement scripts |
-| doc/ | design review and design failures |
+| signoff/ | the sign-off configurations, the copy of the locked limits, the open items |
+| tests/ | tests of the measurement scripts, and the planted faults |
+| doc/ | design review, design failures, and the layout images |
