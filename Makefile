@@ -58,7 +58,7 @@ signoff: rtl layout
 # records what this prints.
 crossings: rtl layout
 	mkdir -p build
-	$(SIGNOFF) run bench/crossings.toml 2>&1 | tee build/crossings.log
+	set -o pipefail; $(SIGNOFF) run bench/crossings.toml 2>&1 | tee build/crossings.log
 
 # Sign-off of every configuration, the open items and the tests, as CI runs
 # them. Everything runs even after a failure, and any failure fails the target.
