@@ -8,7 +8,7 @@ LAYOUT_OUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := clamp detector bootswitch
 
-.PHONY: all rtl layout plots test sample signoff crossings check clean
+.PHONY: all rtl layout flow plots model-sweep test sample signoff crossings check clean
 
 SHELL := /bin/bash
 
@@ -38,11 +38,23 @@ $(LAYOUT_OUT)/%.gds:
 
 $(foreach block,$(DRAWN),$(eval $(LAYOUT_OUT)/$(block)/$(block).gds: layout/$(block).tcl))
 
-# images for the documents, committed; layout/render.py says they are generated
+# logic through the kit's OpenROAD flow, into build/flow
+flow:
+	flow/run_flow.sh
+
+# runs that the datasheet reads, those of the last sign-off
+PLOT_RUNS ?= build/signoff/halo
+
+# SFDR of the fitted model over frequency and amplitude, recorded in doc/
+model-sweep:
+	$(PYTHON) bench/model_sweep.py $(PLOT_RUNS)
+
+# images for the documents, committed; each says that it is generated, and by what
 plots: layout
 	for block in $(DRAWN); do \
 	  $(KLAYOUT_PYTHON) layout/render.py $(LAYOUT_OUT)/$$block/$$block.gds doc/plots/$${block}_layout.png || exit 1; \
 	done
+	$(PYTHON) bench/datasheet_plots.py $(PLOT_RUNS)
 
 # checks
 test:

@@ -21,18 +21,18 @@ def amplitudes(samples):
     return spectrum
 
 
-def spectral_figures(samples):
+def spectral_figures(samples, fundamental_bin=FUNDAMENTAL_BIN, amplitude=INPUT_AMPLITUDE_V):
     spectrum = amplitudes(samples)
-    fundamental = spectrum[FUNDAMENTAL_BIN]
+    fundamental = spectrum[fundamental_bin]
     if fundamental <= 0:
         raise MeasurementError("no signal in the fundamental bin")
     spurs = spectrum.copy()
     spurs[0] = 0
-    spurs[FUNDAMENTAL_BIN] = 0
+    spurs[fundamental_bin] = 0
     spur_bin = int(np.argmax(spurs))
     return {
         "sfdr_db": 20 * np.log10(fundamental / spurs[spur_bin]),
-        "gain_db": 20 * np.log10(fundamental / INPUT_AMPLITUDE_V),
+        "gain_db": 20 * np.log10(fundamental / amplitude),
         "spur_bin": spur_bin,
     }
 
@@ -50,19 +50,19 @@ def first_enabled_fall(time, enable, clock):
     raise MeasurementError("enable is never high over a whole track phase")
 
 
-def record(vectors):
+def record(vectors, discarded=DISCARDED, recorded=RECORDED):
     """Clock, recorded hold phases and held samples of a sampling run."""
     time = vectors["time"]
     clock = Clock(time, vectors["clk"])
 
     first_fall = first_enabled_fall(time, vectors["enable"], clock)
-    phases = clock.hold_phases(first_fall, DISCARDED + RECORDED)
-    if len(phases) < DISCARDED + RECORDED:
+    phases = clock.hold_phases(first_fall, discarded + recorded)
+    if len(phases) < discarded + recorded:
         raise MeasurementError(
-            f"{len(phases)} hold phases after enable, {DISCARDED} + {RECORDED} needed"
+            f"{len(phases)} hold phases after enable, {discarded} + {recorded} needed"
         )
-    recorded = phases[DISCARDED:]
-    return clock, recorded, held_samples(time, vectors["held"], recorded)
+    kept = phases[discarded:]
+    return clock, kept, held_samples(time, vectors["held"], kept)
 
 
 def measure(path):

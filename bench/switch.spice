@@ -50,6 +50,14 @@ let ron_mid_ohm = ron[2]
 let ron_delta_ohm = maximum(ron) - minimum(ron)
 print ron_mid_ohm ron_delta_ohm
 
+* on-resistance by input level, for the datasheet
+let ron_0p2_ohm = ron[0]
+let ron_0p4_ohm = ron[1]
+let ron_0p6_ohm = ron[2]
+let ron_0p8_ohm = ron[3]
+let ron_1p0_ohm = ron[4]
+print ron_0p2_ohm ron_0p4_ohm ron_0p6_ohm ron_0p8_ohm ron_1p0_ohm
+
 * gate stress over the sine
 let vgs = v(xswitch.gate) - v(pad)
 let vgd = v(xswitch.gate) - v(hold)

@@ -1,0 +1,54 @@
+Track and hold of the cell, characterised for the real-number model
+.include ../circuit/halo_cell.spice
+.include ../circuit/clamp.spice
+.include ../circuit/detector.spice
+.include ../circuit/bootswitch.spice
+.include ../circuit/phasegen.spice
+.include ../circuit/holdarray.spice
+
+* cell and CDAC load
+Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+XCdac1 HOLD BOT cap_cmim w=25.82u l=25.82u  $ two 1 pF units
+XCdac2 HOLD BOT cap_cmim w=25.82u l=25.82u
+
+* supply, up in 10 ns from an empty part
+Vvdd2 VDD2 0 pwl(0 0 10n {vdd})
+
+* clock, track while high, rising at 20 ns + n x 100 ns
+Vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
+Rclk clk_source CLK 50
+
+* reset released at 50 ns, first track phase at 220 ns
+Vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
+Rreset reset_source RST_N 1k
+
+* source through 200 ohm
+* Five periods let the boost capacitor charge. In periods 5 to 9 the source
+* moves to a new level early in track and steps up by 20 mV 15 ns into track,
+* so the step response gives tau and the held level gives pedestal and droop.
+* Periods 10 and 11 ramp through the sampling instant at 11 mV/ns, up and then
+* down, which places the sampling instant.
+Vin pad_source 0 pwl(0 0.19
++ 535n 0.19 535.1n 0.21
++ 622n 0.21 623n 0.39 635n 0.39 635.1n 0.41
++ 722n 0.41 723n 0.59 735n 0.59 735.1n 0.61
++ 822n 0.61 823n 0.79 835n 0.79 835.1n 0.81
++ 922n 0.81 923n 0.99 935n 0.99 935.1n 1.01
++ 1025n 1.01 1025.1n 0.3 1075.05n 0.85
++ 1125n 0.85 1175.05n 0.3)
+Rin pad_source PAD 200
+
+.control
+set num_threads=1
+save v(CLK) v(xdut.phi1e) v(xdut.phi1) v(HOLD) v(BOT) v(pad_source)
+tran 0.1n 1.221u 0 0.1n uic
+
+* vectors for the fit
+let clk = v(CLK)
+let phi1e = v(xdut.phi1e)
+let phi1 = v(xdut.phi1)
+let held = v(HOLD) - v(BOT)
+let source = v(pad_source)
+write track_hold.raw time clk phi1e phi1 held source
+.endc
+.end

@@ -1,0 +1,160 @@
+`timescale 1ps / 1fs
+
+package halo_model_pkg;
+
+  typedef enum logic [1:0] {
+    VDD2_POWERED  = 2'd0,
+    VDD2_FLOATING = 2'd1,
+    VDD2_DOWN     = 2'd2
+  } vdd2_state_t;
+
+endpackage
+
+// Real-number model of the halo-sampler cell. In track the held difference
+// V(HOLD) - V(BOT) follows the source through one pole whose time constant
+// depends on the input. The sample is taken a fitted delay after the falling
+// edge of CLK gated by SAMPLE_EN, and in hold it carries a pedestal and a
+// droop, both functions of the held value. The clamp holds the pad on its I-V
+// once the pad outruns VDD2_E by the trigger threshold, and VDD2_E follows the
+// three VDD2 states.
+module halo_model
+  import halo_model_pkg::*;
+(
+    input  real         v_source,
+    input  real         i_pad,
+    input  logic        clk,
+    input  logic        sample_en,
+    input  vdd2_state_t vdd2_state,
+    output real         held,
+    output real         v_pad,
+    output real         vdd2_e,
+    output logic        clamp_on
+);
+
+  localparam real MidScale = 0.6;
+  localparam int ClampPoints = 8;
+
+  // Parameters fitted at each corner by the model bench, as plusargs. The
+  // defaults are its fit at tt on the extracted core.
+  real vdd2_v = 1.2;
+  real tau_ns[3] = '{1.679, 0.0186, 0.0113};
+  real delay_ns = 0.179;
+  real pedestal_mv[3] = '{1.950, -0.054, 0.0003};
+  real droop_mv_per_ns[3] = '{-2.4e-5, -8.9e-6, -2.7e-7};
+  real clamp_a[ClampPoints] = '{1e-3, 0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5};
+  real clamp_v[ClampPoints] = '{0.638, 0.733, 0.932, 1.119, 1.450, 1.767, 2.083, 2.404};
+  real detector_tau_ns = 9.17;
+  real trigger_v = 0.733;
+
+  task automatic read_fit(input string name, inout real value);
+    string format;
+    format = {name, "=%g"};
+    void'($value$plusargs(format, value));
+  endtask
+
+  initial begin
+    read_fit("vdd2_v", vdd2_v);
+    read_fit("delay_ns", delay_ns);
+    read_fit("detector_tau_ns", detector_tau_ns);
+    read_fit("trigger_v", trigger_v);
+    for (int k = 0; k < 3; k++) begin
+      read_fit($sformatf("tau_ns_%0d", k), tau_ns[k]);
+      read_fit($sformatf("pedestal_mv_%0d", k), pedestal_mv[k]);
+      read_fit($sformatf("droop_mv_per_ns_%0d", k), droop_mv_per_ns[k]);
+    end
+    for (int k = 0; k < ClampPoints; k++) read_fit($sformatf("clamp_v_%0d", k), clamp_v[k]);
+  end
+
+  // fitted curves, quadratic about mid-scale
+  function automatic real track_tau_ns(input real v);
+    real x;
+    x = v - MidScale;
+    return tau_ns[0] + tau_ns[1] * x + tau_ns[2] * x * x;
+  endfunction
+
+  function automatic real pedestal(input real v);
+    real x;
+    x = v - MidScale;
+    return 1e-3 * (pedestal_mv[0] + pedestal_mv[1] * x + pedestal_mv[2] * x * x);
+  endfunction
+
+  function automatic real droop_per_ns(input real v);
+    real x;
+    x = v - MidScale;
+    return 1e-3 * (droop_mv_per_ns[0] + droop_mv_per_ns[1] * x + droop_mv_per_ns[2] * x * x);
+  endfunction
+
+  function automatic real clamp_voltage(input real current);
+    int k;
+    k = 0;
+    while (k < ClampPoints - 2 && current > clamp_a[k+1]) k++;
+    return clamp_v[k] + (clamp_v[k+1] - clamp_v[k]) * (current - clamp_a[k])
+                        / (clamp_a[k+1] - clamp_a[k]);
+  endfunction
+
+  // track and hold
+  logic tracking = 1'b0;
+  real track_v = 0.0;
+  real source_last = 0.0;
+  real time_last_ns = 0.0;
+  real sample_v = 0.0;
+  real sample_time_ns = 0.0;
+  logic sampled = 1'b0;
+
+  wire gate_on = clk & sample_en;
+
+  // One pole, exact for a source that moves linearly between two events.
+  task automatic advance();
+    real now_ns, step_ns, slope, tau, decay;
+    now_ns = $realtime / 1000.0;
+    step_ns = now_ns - time_last_ns;
+    if (tracking && step_ns > 0) begin
+      tau = track_tau_ns(track_v);
+      slope = (v_source - source_last) / step_ns;
+      decay = $exp(-step_ns / tau);
+      track_v = v_source - slope * tau + (track_v - source_last + slope * tau) * decay;
+    end
+    time_last_ns = now_ns;
+    source_last = v_source;
+    if (tracking || !sampled) held = track_v;
+    else held = sample_v + pedestal(sample_v) + droop_per_ns(sample_v) * (now_ns - sample_time_ns);
+  endtask
+
+  // A steady source brings no events, so the droop is also brought up to
+  // date every nanosecond.
+  always @(v_source) advance();
+  always #1000 advance();
+
+  always @(posedge gate_on) begin
+    advance();
+    track_v = held;
+    tracking = 1'b1;
+  end
+
+  always @(negedge gate_on) begin
+    #(delay_ns * 1000.0);
+    advance();
+    tracking = 1'b0;
+    sampled = 1'b1;
+    sample_v = track_v;
+    sample_time_ns = $realtime / 1000.0;
+    advance();
+  end
+
+  // VDD2 state and clamp
+  real stress_pad_v;
+
+  always @(vdd2_state, vdd2_v) if (vdd2_state == VDD2_POWERED) vdd2_e = vdd2_v;
+
+  initial vdd2_e = 0.0;
+
+  always #10 begin
+    stress_pad_v = i_pad > 0 ? clamp_voltage(i_pad) : v_source;
+    if (i_pad > 0 && stress_pad_v < vdd2_e + trigger_v) stress_pad_v = vdd2_e + trigger_v;
+    v_pad = stress_pad_v;
+    clamp_on = i_pad > 0 || v_pad - vdd2_e > trigger_v;
+    if (vdd2_state == VDD2_POWERED) vdd2_e = vdd2_v;
+    else vdd2_e = vdd2_e + (v_pad - vdd2_e) * (1.0 - $exp(-0.01 / detector_tau_ns));
+  end
+
+endmodule

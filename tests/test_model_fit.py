@@ -1,0 +1,191 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_bench
+import model_fit
+import model_sweep
+import waveforms as wf
+from measure import MeasurementError
+
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+
+# the track-and-hold deck's source, as its PWL breakpoints
+SOURCE_POINTS = [
+    (0, 0.19), (535e-9, 0.19), (535.1e-9, 0.21),
+    (622e-9, 0.21), (623e-9, 0.39), (635e-9, 0.39), (635.1e-9, 0.41),
+    (722e-9, 0.41), (723e-9, 0.59), (735e-9, 0.59), (735.1e-9, 0.61),
+    (822e-9, 0.61), (823e-9, 0.79), (835e-9, 0.79), (835.1e-9, 0.81),
+    (922e-9, 0.81), (923e-9, 0.99), (935e-9, 0.99), (935.1e-9, 1.01),
+    (1025e-9, 1.01), (1025.1e-9, 0.3), (1075.05e-9, 0.85),
+    (1125e-9, 0.85), (1175.05e-9, 0.3),
+]
+STOP = 1.221e-6
+DELAY = 0.2e-9
+SWITCH_DELAY = 0.5e-9
+TAU = [1.6, 0.05, 0.02]
+PEDESTAL_MV = [2.0, -0.3, 0.1]
+DROOP_MV_PER_NS = [-0.01, 0.002, 0.0]
+
+
+def track_hold_record(stop=STOP, tau=TAU, pedestal_mv=PEDESTAL_MV, droop=DROOP_MV_PER_NS):
+    """A cell that follows the source through one pole and samples DELAY after each fall."""
+    step = 5e-12
+    time = np.arange(0, stop, step)
+    points = np.array(SOURCE_POINTS)
+    source = np.interp(time, points[:, 0], points[:, 1])
+    held = np.empty_like(time)
+    value, tracking, sampled, sampled_at = SOURCE_POINTS[0][1], False, SOURCE_POINTS[0][1], 0.0
+    for index, now in enumerate(time):
+        phase = now % wf.PERIOD
+        if wf.EDGE / 2 <= phase < wf.HALF + wf.EDGE / 2 + DELAY:
+            if not tracking:
+                value = held[index - 1] if index else value
+            tracking = True
+            time_constant = model_fit.quadratic(tau, value) * 1e-9
+            value += (source[index] - value) * (1 - math.exp(-step / time_constant))
+            held[index] = value
+        else:
+            if tracking:
+                sampled, sampled_at = value, now
+            tracking = False
+            held[index] = (sampled + 1e-3 * model_fit.quadratic(pedestal_mv, sampled)
+                           + 1e-3 * model_fit.quadratic(droop, sampled) * (now - sampled_at) * 1e9)
+    clock = wf.clock(time)
+    phi1e = wf.VDD - np.clip((np.mod(time - 0.15e-9, wf.PERIOD) - wf.HALF) / wf.EDGE, 0, 1) * wf.VDD
+    phi1 = wf.VDD - np.clip((np.mod(time - SWITCH_DELAY, wf.PERIOD) - wf.HALF) / wf.EDGE, 0, 1) * wf.VDD
+    return {"time": time, "clk": clock, "phi1e": phi1e, "phi1": phi1, "held": held, "source": source}
+
+
+@pytest.fixture(scope="module")
+def record():
+    return track_hold_record()
+
+
+def test_track_hold_known_answer(record):
+    fit = model_fit.track_hold(record)
+    assert fit["delay_ns"] == pytest.approx(DELAY * 1e9, abs=0.01)
+    assert fit["sample_lead_ns"] == pytest.approx((SWITCH_DELAY - DELAY) * 1e9, abs=0.01)
+    assert fit["tau_ns"][0] == pytest.approx(TAU[0], rel=0.01)
+    assert fit["tau_ns"][1] == pytest.approx(TAU[1], abs=0.01)
+    assert fit["pedestal_mv"][0] == pytest.approx(PEDESTAL_MV[0], abs=0.02)
+    assert fit["pedestal_mv"][1] == pytest.approx(PEDESTAL_MV[1], abs=0.02)
+    assert fit["droop_mv_per_ns"][0] == pytest.approx(DROOP_MV_PER_NS[0], rel=0.05)
+
+
+def test_late_sample_moves_the_delay_not_the_pedestal(record):
+    late = dict(record)
+    late["held"] = np.interp(record["time"] - 0.3e-9, record["time"], record["held"])
+    fit = model_fit.track_hold(late)
+    assert fit["delay_ns"] == pytest.approx((DELAY + 0.3e-9) * 1e9, abs=0.02)
+
+
+def test_truncated_record_fails(record):
+    short = {name: values[record["time"] < 1.1e-6] for name, values in record.items()}
+    with pytest.raises(MeasurementError):
+        model_fit.track_hold(short)
+
+
+def test_held_that_ignores_the_source_fails(record):
+    dead = dict(record)
+    dead["held"] = np.full_like(record["held"], 0.5)
+    with pytest.raises(MeasurementError):
+        model_fit.track_hold(dead)
+
+
+def test_quadratic_fit_known_answer():
+    levels = np.array([0.2, 0.4, 0.6, 0.8, 1.0])
+    values = 1.0 + 2.0 * (levels - 0.6) - 3.0 * (levels - 0.6) ** 2
+    assert model_fit.quadratic_fit(levels, values) == pytest.approx([1.0, 2.0, -3.0])
+    with pytest.raises(MeasurementError):
+        model_fit.quadratic_fit([0.2, 0.2, 0.4], [1, 2, 3])
+
+
+def test_clamp_iv_table():
+    current = np.linspace(0, 0.5, 501)
+    fit = model_fit.clamp_iv({"current": current, "clamp_v": 0.5 + 4.0 * current})
+    assert fit["clamp_v"][5] == pytest.approx(0.5 + 4.0 * 0.3)
+    assert fit["trigger_v"] == pytest.approx(0.54)
+    with pytest.raises(MeasurementError):
+        model_fit.clamp_iv({"current": current[:300], "clamp_v": 0.5 + 4.0 * current[:300]})
+    with pytest.raises(MeasurementError):
+        model_fit.clamp_iv({"current": current, "clamp_v": 2.0 - 4.0 * current})
+
+
+def test_detector_time_constant():
+    time = np.linspace(0, 2.5e-9, 2501)
+    pad = np.full_like(time, 2.0)
+    detect = 2.0 * (1 - np.exp(-np.clip(time - 0.3e-9, 0, None) / 9e-9))
+    assert model_fit.detector({"time": time, "pad_v": pad, "vdd2_e": detect})["detector_tau_ns"] \
+        == pytest.approx(9.0, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        model_fit.detector({"time": time, "pad_v": pad, "vdd2_e": pad})
+
+
+def test_plusargs_spell_each_coefficient():
+    assert model_fit.plusargs({"delay_ns": 0.25, "tau_ns": [1.5, 0.1, 0.0]}) == [
+        "+delay_ns=0.25", "+tau_ns_0=1.5", "+tau_ns_1=0.1", "+tau_ns_2=0"]
+
+
+def test_missing_raw_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(BENCH / "model_fit.py"), str(tmp_path / "none.raw")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_held_error_picks_the_largest_in_both_orders():
+    times = np.array([19.05, 119.05, 219.05])
+    instants = times.copy()
+    transistor = np.array([0.5, 0.6, 0.7])
+    error, _ = model_bench.held_error(times, np.array([0.503, 0.6, 0.699]), instants, transistor)
+    assert error == pytest.approx(3e-3)
+    error, _ = model_bench.held_error(times, np.array([0.501, 0.6, 0.696]), instants, transistor)
+    assert error == pytest.approx(4e-3)
+    with pytest.raises(MeasurementError):
+        model_bench.held_error(times, transistor, instants + 0.5, transistor)
+
+
+def test_model_output_garbled_fails():
+    times, values = model_bench.model_samples("held 19.05 0.5\nheld 119.05 0.6\n")
+    assert list(values) == [0.5, 0.6]
+    with pytest.raises(MeasurementError):
+        model_bench.model_samples("VCD info\n")
+    with pytest.raises(MeasurementError):
+        model_bench.model_samples("held 19.05 nan0x\n")
+
+
+def test_model_follows_one_pole_on_a_sine(tmp_path):
+    """The model's held sine against the one pole's steady-state answer."""
+    tau_ns, delay_ns, frequency = 1.5, 0.2, 4.375e6
+    fit = {"tau_ns": [tau_ns, 0.0, 0.0], "delay_ns": delay_ns, "pedestal_mv": [1.0, 0.0, 0.0],
+           "droop_mv_per_ns": [0.0, 0.0, 0.0]}
+    clock = {"first_rise_ns": 20.05, "period_ns": 100.0, "high_ns": 50.0}
+    tone = {"offset_v": 0.6, "amplitude_v": 0.4, "frequency_hz": frequency}
+    times, values = model_bench.run_model(tmp_path, fit, clock, 1500.0, tone)
+    omega_tau = 2 * math.pi * frequency * tau_ns * 1e-9
+    for instant, value in zip(times, values):
+        if instant < 800:
+            continue
+        sampled_at = (instant + 1.0 - 50.0 + delay_ns) * 1e-9
+        expected = 0.6 + 0.4 / math.hypot(1, omega_tau) * math.sin(
+            2 * math.pi * frequency * sampled_at - math.atan(omega_tau)) + 1e-3
+        assert value == pytest.approx(expected, abs=5e-5)
+
+
+def test_sweep_reads_the_printed_fit(tmp_path):
+    log = tmp_path / "command.log"
+    names = model_sweep.FIT_NAMES
+    log.write_text("ngspice banner\n" + "".join(f"{name} = {index + 1}\n" for index, name in enumerate(names)))
+    fit = model_sweep.read_fit(log)
+    assert fit["delay_ns"] == 2
+    assert fit["tau_ns"] == [3, 4, 5]
+    log.write_text("delay_ns = 0.2\n")
+    with pytest.raises(MeasurementError):
+        model_sweep.read_fit(log)
+    with pytest.raises(MeasurementError):
+        model_sweep.read_fit(tmp_path / "none.log")
