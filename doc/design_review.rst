@@ -79,9 +79,9 @@ Findings
      - serious
      - The delay is a fitted model parameter.
      - model_agreement row
-     - The switch bench prints the delay: 0.19 ns at tt, 0.29 ns at ss_cold,
-       0.28 ns at ss_hot, 0.13 ns at ff_cold, 0.14 ns at ff_hot. The model is
-       not built yet and is listed as open.
+     - The fitted sampling instant lies 0.18 ns after CLK's fall at tt,
+       0.25 ns at ss_cold and ss_hot, 0.13 ns at ff_cold and 0.14 ns at
+       ff_hot. The model follows the transistors within 0.04 to 0.33 mV.
    * - 7
      - The SFDR shares added to 0.30 mV against a total of 0.2 mV.
      - minor
@@ -139,7 +139,7 @@ Findings
      - note
      - stated in the datasheet
      - datasheet
-     - not simulated; the datasheet is not written yet and is listed as open
+     - not simulated; the datasheet lists it under Not simulated
    * - R1
      - With VDD2 at 0 V, a slow pad ramp leaves VDD2_E near 0 V, Mp1 lifts GC
        and Mclamp conducts.
@@ -172,9 +172,11 @@ Findings
      - A 16-sample model record at 31/64 fs sweeps only 84 degrees of the
        sine, so a model error above 3 mV can pass.
      - serious
-     - The model is compared on all 64 samples of the sample record.
+     - The model is compared on its own record of 16 samples at 7/16 fs,
+       which fall on sixteen evenly spaced phases of the sine, at a third of
+       the simulated time of the 64-sample record (finding 17).
      - model_agreement row
-     - not built yet; the rule stands in the open item of the model
+     - largest held difference 0.054 mV at tt and 0.33 mV at ff_hot
    * - R5
      - A bootstrap that never starts holds a wrong constant, which counts as
        settled at once.
@@ -215,7 +217,9 @@ Findings
      - Track is a one-pole filter from the source with tau fitted at each
        corner from a bench with the pad's own load.
      - model_agreement row
-     - not built yet; the model is listed as open
+     - tau at 0.6 V is 1.46 ns (ff_cold) to 2.02 ns (ss_hot), from 20 mV
+       steps inside track at five levels on the cell with its CDAC. The model
+       follows the transistors within 0.04 to 0.33 mV at every corner.
    * - 16
      - Without device probes, the clamp's VSS2 return current also carries
        the hold-down resistor's current, up to 80 uA on a pad ramp, so
@@ -236,9 +240,7 @@ Findings
      - Budget of about 150 CPU-minutes, the model as one whole-cell record
        and block benches a corner, its fault on the shortest row.
      - CI wall and CPU time with each landing
-     - 95 CPU-minutes and 13 min 16 s on 8 cores for the whole of
-       ``.ci/run``, without the model, the logic and the flow, which are not
-       built yet
+     - CI_FIGURES
    * - 18
      - Replacing the route estimates by the clamp's own drawn squares would
        drop the route from the pad, and room-temperature sheet values

@@ -162,3 +162,25 @@ switch had their poly contact's Metal1 0.17 um from the diffusion contacts
 (M1.b) and take ``gate_to_polycont 0.28``. Narrow source and drain strips stay
 under the minimum Metal1 area (M1.d) until they are widened, and source-to-ring
 straps taller than 0.8 um meet the wide-Metal1 spacing rule (M1.e).
+
+Reset that never reached the flip-flops in Icarus
+-------------------------------------------------
+A testbench that declared RST_N low from the start gave the flip-flops no
+falling edge, so the asynchronous reset never acted and SAMPLE_EN stayed
+unknown until the first clock edge after release. The model's record bench
+and the logic benches now drive RST_N low by an assignment at time zero. In
+the reset test the clocks are set by their declarations instead, because a
+clock assigned at time zero gave the clock-stopped copy a falling edge from X.
+
+Model droop frozen on a steady source
+-------------------------------------
+The model brought its held value up to date only when the source changed, so
+on a DC input the droop stopped at the last change and a reading later in hold
+came out short. The model now also updates every nanosecond.
+
+Model bench without the standard cells
+--------------------------------------
+Once the track-and-hold bench used the whole cell, its first run in the model
+bench failed with the control logic's standard cells unknown, because the
+signed-off netlist holds only the listed blocks. The model bench now includes
+the kit's standard-cell netlist in every deck that it writes.

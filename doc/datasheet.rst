@@ -1,0 +1,403 @@
+halo-sampler datasheet
+======================
+
+halo-sampler is the analog input cell of an automotive sensor interface on
+IHP SG13G2. One pad feeds a bootstrapped NMOS sampling switch into the
+sampling array of a 10 MS/s SAR, and the same pad carries a local CDM clamp.
+The clamp needs no control signal from another power domain: it is an NMOS
+driven by an inverter that is supplied from the pad, and a detector of the
+VDD2 state lets a fast pad edge fire it while slow ramps and a powered supply
+leave it off. Every device is sg13_lv, and the cell runs from one local supply,
+VDD2, with its ground VSS2.
+
+Functions
+---------
+
+Track and hold
+   While CLK is high, M_S connects PAD to HOLD and Mb grounds BOT, so the
+   sampling array (the 1 pF hold capacitor C_H and the SAR's 2 pF CDAC, with
+   3 pF of common-mode capacitance from HOLD to VSS2) charges to the input. At
+   CLK's fall the early phase PHI1E opens Mb first, so the sample is taken by
+   the bottom plate through a switch whose source sits at ground. M_S opens
+   about 0.25 to 0.55 ns later, and its charge moves HOLD and BOT together.
+   The held sample is V(HOLD) - V(BOT). M_S's gate is bootstrapped from a
+   2 pF capacitor, so its Vgs stays near VDD2 over the input range.
+
+Start-up and control
+   RST_N is an asynchronous, active-low reset. While it is low the phases stop
+   and the switch stays open. SAMPLE_EN rises at the second falling CLK edge
+   after RST_N rises, and VALID rises eight samples later, once the boost
+   capacitor has settled. RST_N low clears both at once.
+
+Protection
+   The detector gives VDD2_E three states, and the clamp fires only in one of
+   them, as the table shows. A fast pad edge outruns the detector's timer, so
+   the clamp fires and holds the pad for more than the 2 ns of a CDM pulse.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - VDD2
+        - VDD2_E
+        - Mclamp
+      * - powered
+        - VDD2, through Mp3
+        - off; a pulse turns it on only once the pad is a threshold above VDD2
+      * - floating (stress)
+        - rises slowly through Mp2 into C_E
+        - on while VDD2_E lags the pad, for at least 2 ns
+      * - off (0 V)
+        - follows the pad through Mp2
+        - off for slow ramps and static levels
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - PAD
+     - analog in
+     - sensor input and protected node, 0.2 to 1.0 V in use
+   * - HOLD
+     - analog
+     - input-side plates of the hold array, to the CDAC's input-side plates
+   * - BOT
+     - analog
+     - charge node of the sampling array, to the SAR's comparator
+   * - CLK
+     - in
+     - 10 MHz sampling clock, high for track
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - VALID
+     - out
+     - high from the ninth sample after reset
+   * - VDD2, VSS2
+     - supply
+     - local supply and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - VDD2
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 125 C
+   * - Sampling rate
+     - 10 MS/s, 100 ps clock edges
+   * - Input
+     - 0.2 to 1.0 V, through a 200 ohm source
+   * - Load
+     - 2 pF CDAC between HOLD and BOT
+
+Every figure below was simulated at five corners: tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot
+(1.32 V, 125 C), with the passives' worst case at ss and best case at ff.
+
+Results
+-------
+
+Each figure comes from one run of ``make check`` on 2026-12-23, which runs
+``signoff run signoff/halo.toml`` over the five corners, and is the same run
+that the README's table names. "Extracted core" means the clamp, the detector
+and the switch as extracted netlists (capacitance only), with the phase
+generator, the hold array and the control logic as schematics with estimated
+wire loads, and the stress-path metal as resistors at maximum sheet
+resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 20 16
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst (corner)
+     - Source
+   * - SFDR, 0.8 Vpp at 31/64 fs, 64 samples
+     - at least 60 dB (66 stretch)
+     - 80.4 dB
+     - 69.9 dB (ss_cold)
+     - extracted core
+   * - Held gain
+     - -1.0 to +0.2 dB
+     - -0.011 dB
+     - -0.016 dB (ff_hot)
+     - extracted core
+   * - VDD2 current at 10 MS/s
+     - at most 100 uA
+     - 9.2 uA
+     -
+     - extracted core
+   * - Start-up, samples after reset until settled
+     - at most 8
+     - 3
+     - 3
+     - extracted core
+   * - M_S on-resistance at 0.6 V
+     - at most 40 ohm
+     - 17.4 ohm
+     - 26.9 ohm (ss_hot)
+     - extracted core
+   * - Change of Ron from 0.2 to 1.0 V
+     - at most 11 ohm
+     - 4.3 ohm
+     - 8.9 ohm (ss_cold)
+     - extracted core
+   * - Lowest BOT in hold
+     - at least -50 mV
+     - -43 mV
+     - -48.3 mV (ss_hot)
+     - extracted core
+   * - Sampling instant ahead of PHI1's fall
+     - at least 0.15 ns
+     - 0.38 ns
+     - 0.25 ns (ff_cold)
+     - model fit on the extracted core
+   * - Model against transistors, largest held difference
+     - at most 3 mV
+     - 0.054 mV
+     - 0.33 mV (ff_hot)
+     - model against extracted core
+   * - Model SFDR at 31/64 fs
+     -
+     - 79.0 dB
+     -
+     - model
+   * - Pad peak at 0.3 A
+     - at most 3.0 V
+     - 1.93 V
+     - 2.37 V (ss_hot)
+     - extracted core
+   * - Pad peak at 0.5 A
+     - at most 3.3 V (stretch)
+     - 2.56 V
+     - 3.23 V (ss_hot)
+     - extracted core
+   * - Clamp current at power-up, 1 and 10 us ramps
+     - at most 50 uA
+     - 0.027 uA
+     - 2.9 uA (ff_hot, 10 us)
+     - extracted core
+   * - Clamp current on a 1 us pad ramp, VDD2 off
+     - at most 50 uA
+     - 0.27 uA
+     - 7.2 uA (ff_hot)
+     - extracted core
+   * - Pad leakage at 125 C, VDD2 off
+     - at most 10 uA
+     - 1.37 uA
+     - 5.32 uA (ff)
+     - extracted core
+   * - Pad leakage at 125 C, VDD2 on, pad 0 to 1.32 V
+     - at most 10 uA
+     - 1.36 uA
+     - 5.32 uA (ff)
+     - extracted core
+   * - Largest Vgs or Vgd of the switch, phases and hold array
+     - at most 1.65 V
+     - 1.34 V
+     - 1.48 V (ff_hot)
+     - extracted core
+   * - Largest Vgs or Vgd in the bootstrap, against VDD2
+     - at most 1.0 (open)
+     - 1.051
+     - 1.058 (ss_cold)
+     - extracted core
+   * - Logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     - RTL with the model, Icarus
+   * - Setup and hold slack of the routed logic, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 9.48 ns, 0.128 ns
+     -
+     - routed logic, OpenROAD
+   * - Detailed-route violations
+     - 0
+     - 0
+     -
+     - routed logic, OpenROAD
+
+The bootstrap row stays open after three recorded attempts. Every device of
+the switch stays at or below 1.48 V, under the 1.65 V that the SG13G2 Process
+Specification (sections 2.1 and 2.2) allows, so the open row is against VDD2
+and not against the oxide's limit.
+
+Sampling
+~~~~~~~~
+
+.. image:: plots/spectrum_tt.png
+
+.. image:: plots/switch_ron.png
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+model/halo_model.sv is a real-number SystemVerilog model of the cell for the
+SAR's own simulations, run here in Icarus. It holds these equations, with x
+the voltage less 0.6 V and each curve a quadratic in x:
+
+- in track, the held difference follows the source through one pole,
+  dv/dt = (v_source - v) / tau(v);
+- the sample is v at CLK's fall (gated by SAMPLE_EN) plus a fitted delay;
+- in hold, held = v_s + pedestal(v_s) + droop(v_s) (t - t_s);
+- under a stress current the pad sits on the clamp's static I-V, but never
+  below VDD2_E plus the trigger level (the pad voltage at which the clamp
+  carries 10 mA);
+- VDD2_E is VDD2 when it is powered, and otherwise follows the pad through one
+  pole, the detector's timer.
+
+The model bench (``model`` in signoff/halo.toml) fits it at each corner from
+two benches and then compares it with the transistors on a record of their
+own. The track-and-hold bench of the cell steps the source by 20 mV inside
+track at five levels from 0.2 to 1.0 V, which gives tau from the step
+responses and the pedestal and droop from the held levels, and ramps it through
+the sampling instant at 11 mV/ns up and down, which places the sampling
+instant. The protection bench gives the clamp's static I-V and the detector's
+timer. tau at 0.6 V runs from 1.46 ns (ff_cold) to 2.02 ns (ss_hot), the
+sampling instant lies 0.13 to 0.25 ns after CLK's fall, and the pedestal is
+1.5 to 2.5 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
+Sixteen samples of that tone fall on sixteen evenly spaced phases of the sine
+and meet its steepest slope within 11 degrees, at a third of the simulated
+time of the 64-sample record, which keeps CI within its budget. On it the
+model follows the transistors within 0.04 to 0.33 mV (ff_hot).
+
+The model is cheap enough to sweep what CI cannot afford. The plot below is
+the model's SFDR at tt over input frequency (0.8 Vpp) and over amplitude
+(at 31/64 fs), from ``make model-sweep``, recorded in doc/model_sfdr.csv.
+
+.. image:: plots/model_sfdr.png
+
+Stress
+~~~~~~
+
+The stress rows drive a 2 ns pulse with a 200 ps rise from a 50 ohm source of
+18 V (28.3 V for 0.5 A) into the pad, so that 0.3 A (0.5 A) flows whenever the
+pad sits at the limit. VDD2 floats on 10 pF from 0 V, and a 1 x 1 um sg13_lv
+gate monitors the pad. Every stress figure is channel conduction only: the
+kit's models have no parasitic npn, and the sg13_lv cards are fitted up to
+1.5 V, so every figure above that is an extrapolation of the cards.
+
+.. image:: plots/stress_pad.png
+
+Power-up and leakage
+~~~~~~~~~~~~~~~~~~~~
+
+VDD2 ramps from 0 to 1.32 V in 1 us and in 10 us with the pad at 0.6 V, and
+Mclamp's current stays in the nanoamperes at tt.
+
+.. image:: plots/powerup_clamp.png
+
+Pad leakage flows through the sensor's 200 ohm source and appears as an
+offset. At the 10 uA limit that offset is 2 mV. The largest leakage simulated
+is 5.32 uA (ff at 125 C), an offset of 1.06 mV.
+
+Layout
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Layout
+   * - clamp
+     - 28.4 x 22.7 um
+     - `clamp <plots/clamp_layout.png>`_
+   * - detector
+     - 21.6 x 15.3 um
+     - `detector <plots/detector_layout.png>`_
+   * - bootstrapped switch
+     - 69.4 x 61.2 um
+     - `bootswitch <plots/bootswitch_layout.png>`_
+
+.. image:: plots/clamp_layout.png
+   :width: 32%
+.. image:: plots/detector_layout.png
+   :width: 32%
+.. image:: plots/bootswitch_layout.png
+   :width: 32%
+
+Why the sizes moved
+-------------------
+
+The first cut came from the architecture plan. Each size below moved when a
+bench or a hand case showed it short.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - First cut
+     - Now
+     - Why
+   * - Mp1 (trigger inverter)
+     - W/L of 40, 5.2 um
+     - 28 um
+     - GC (about 1.1 pF) needs 10 to 16 mA to rise within 200 ps at ss_hot.
+       The W/L of 40 came from a clamp where the npn carries the current,
+       and these models have none.
+   * - Rgc (gate hold-down)
+     - none
+     - 1 kohm rppd
+     - A slow pad ramp with VDD2 off left VDD2_E a threshold below the pad,
+       and Mp1 lifted GC to 0.5 V (3.5 mA of clamp current at tt).
+   * - Mclamp
+     - about 400 um
+     - 400 um in 8 um fingers
+     - Kept. 500 um for the 0.5 A stretch was not needed (3.23 V at ss_hot
+       against 3.3 V), and it would have put the clamp's leakage over its
+       share at ff_hot.
+   * - M_S
+     - Ron of 100 to 130 ohm
+     - 50 um, Ron 13 to 27 ohm
+     - Ron(Vin) alone gave 52 to 69 dB of SFDR at ss_cold. At most 40 ohm at
+       mid-range and 11 ohm of change over the input are needed.
+   * - C_B
+     - 0.5 pF
+     - 2 pF
+     - A boost ratio near 0.89 against M_S's gate and the drivers.
+   * - C_CM
+     - none
+     - 3 pF
+     - M_S's turn-off charge took HOLD and BOT 0.16 to 0.52 V below VSS2,
+       where Mb conducts backwards. 1 and 2 pF gave -71 and -52 mV.
+   * - Mb
+     - small
+     - 8 um
+     - Carries the track current with BOT within a few mV of VSS2.
+   * - Bootstrap drivers
+     - plain
+     - weak Mtop, bottom-plate latch, dummy on Moff2
+     - The gate discharge dragged the pad 120 mV low through Mtop and Min,
+       and the bootstrap's devices saw up to 1.21 x VDD2 at the edges.
+
+Not simulated
+-------------
+
+- Snapback and drain-source breakdown. The SG13G2 Process Specification
+  (section 2.1) gives 2.0 V minimum drain-source breakdown for a 0.13 um NMOS,
+  and under stress the pad's drains see more, so a real part snaps back where
+  the models only conduct through the channel.
+- Substrate coupling between the clamp and the sampling path.
+- HBM, and any stress other than the 2 ns CDM-like pulse.
+- Stress while VDD2 is powered, and stress of negative polarity.
+- Noise. ngspice's devices are silent in transient and it has no periodic
+  noise analysis. The sampled kT/C noise, about 37 uV rms on the 3 pF between
+  HOLD and BOT at 27 C, is a hand estimate.
+- The phase generator, the hold array and the control logic are not drawn.
+  Their figures come from their schematics with estimated wire loads.
+- Mismatch beyond the fixed-seed runs of ten samples on the stress, power-up,
+  clamp timer and phase rows.

@@ -28,17 +28,19 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
 
 ## Results
 
-The figures come from one run of `.ci/run` in a clean clone of this revision
-(2026-12-23), which runs `signoff run` on every configuration in signoff/ over
-the five corners (tt 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40
-and 125 C). The clamp, the detector and the bootstrapped switch are drawn, and
-every whole-cell row simulates their extracted netlists (capacitance only); the
-phase generator, the hold array and the control logic stay schematic with
-estimated wire loads. The metal of the stress path is resistors in the top
-level (route estimate plus the clamp's drawn buses at maximum sheet
-resistance). The real-number model does not exist yet. Stress figures are
-channel conduction only, because the models have no parasitic npn, and are
-extrapolations beyond the 1.5 V to which the cards are fitted.
+The figures come from one run of `make check` (2026-12-23), which runs
+`signoff run` on every configuration in signoff/ over the five corners (tt
+1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and 125 C), and
+`.ci/run` in a clean clone gave the same figures (CI_RUN). The clamp, the
+detector and the bootstrapped switch are drawn, and every whole-cell row
+simulates their extracted netlists (capacitance only); the phase generator,
+the hold array and the control logic stay schematic with estimated wire
+loads. The metal of the stress path is resistors in the top level (route
+estimate plus the clamp's drawn buses at maximum sheet resistance). Stress
+figures are channel conduction only, because the models have no parasitic
+npn, and are extrapolations beyond the 1.5 V to which the cards are fitted.
+The [datasheet](doc/datasheet.rst) has the full table, the plots and what was
+not simulated.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
@@ -50,12 +52,19 @@ extrapolations beyond the 1.5 V to which the cards are fitted.
 | Pad peak, 0.5 A stress | at most 3.3 V (stretch) | 2.56 V | 3.23 V (ss_hot) |
 | Peak clamp current at power-up | at most 50 uA | 0.03 uA | 2.9 uA (ff_hot, 10 us) |
 | Pad leakage at 125 C, VDD2 off / on | at most 10 uA | 1.4 / 1.4 uA | 5.3 / 5.3 uA (ff) |
+| Model against transistors, largest held difference | at most 3 mV | 0.054 mV | 0.33 mV (ff_hot) |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
+| Routed logic, setup / hold slack, slow and fast, 5% derate | at least 0 ns | | 9.48 / 0.128 ns |
+| Routed logic, detailed-route violations | 0 | | 0 |
 | Lowest BOT in hold | at least -50 mV | -43 mV | -48 mV (ss_hot) |
 | Largest gate voltage of any switch, phase or hold device | at most 1.65 V | 1.34 V | 1.48 V (ff_hot) |
 | Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open) | 1.051 | 1.058 (ss_cold) |
 
-The drawn blocks each pass their own configuration (DRC, LVS, extraction and
-one row on the block alone at tt, ss and ff):
+The model figure compares the fitted real-number model with the extracted
+core on 16 samples at 7/16 fs at each corner. The logic figures come from
+Icarus (RTL with the model) and from the kit's OpenROAD flow. The drawn blocks
+each pass their own configuration (DRC, LVS, extraction and one row on the
+block alone at tt, ss and ff):
 
 | Block | Size | Row on the block alone | Worst (corner) |
 |---|---|---|---|
@@ -63,23 +72,23 @@ one row on the block alone at tt, ss and ff):
 | detector | 21.6 x 15.3 um | VDD2_E 2 ns after a 2 V pad edge (at most 1.0 V) | 0.44 V (ff_cold) |
 | bootswitch | 69.4 x 61.2 um | Ron at 0.6 V input (at most 40 ohm) | 23.2 ohm (ss_cold) |
 
-Layouts of the [clamp](doc/plots/clamp_layout.png), the
-[detector](doc/plots/detector_layout.png) and the
-[switch](doc/plots/bootswitch_layout.png) are rendered by `make plots`.
+Four planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
+strap one strip short (the clamp's LVS), Mb driven by PHI1 in place of PHI1E
+(the fitted sampling instant), and VALID one sample early (logic bench).
 
-The whole of `.ci/run` took 13 min 16 s on 8 cores and 95 CPU-minutes, within
-the budget of about 150 CPU-minutes that lets CI finish on a 2-core machine
-too (not run on one).
+CI_TIME
 
-The open items, with their reasons, are in `signoff/pending`. The review of
-the plan and its results, with the runs at the crossings of the corners, are
-in `doc/design_review.rst`, and the design failures met on the way in
+The one open item, with its reason, is in `signoff/pending`, and the release
+runs are recorded in `doc/design_review.rst` (Release). The review of the plan
+and its results, with the runs at the crossings of the corners, are in
+`doc/design_review.rst`, and the design failures met on the way in
 `doc/failures.rst`.
 
 ## Use
 
-The sign-off tool `signoff` is needed, with ngspice, Yosys, Magic, Netgen,
-KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
+The sign-off tool `signoff` is needed, with ngspice, Yosys, Icarus Verilog,
+OpenROAD-flow-scripts at `$FLOW_HOME`, Magic, Netgen, KLayout and the IHP
+SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the open
 list.
 
@@ -92,9 +101,11 @@ the measurement scripts' tests; this is what CI runs through `.ci/run`):
 
     make check
 
-`make layout` builds the drawn blocks under build/layout, `make plots` renders
-their images, and `make crossings` runs the crossings of the corners, which
-are not part of sign-off.
+`make layout` builds the drawn blocks under build/layout, `make flow` runs the
+logic through the OpenROAD flow, `make model-sweep` sweeps the model's SFDR
+over frequency and amplitude into doc/model_sfdr.csv, `make plots` draws the
+datasheet's plots from the last sign-off run, and `make crossings` runs the
+crossings of the corners, which are not part of sign-off.
 
 ## Layout of the repository
 
@@ -103,7 +114,9 @@ are not part of sign-off.
 | circuit/ | one SPICE subcircuit a block, and the top level halo_cell |
 | layout/ | one Magic script a drawn block, and the image renderer |
 | rtl/ | the control logic and its synthesis to the kit's standard cells |
-| bench/ | ngspice decks and their measurement scripts |
+| model/ | the real-number model and its record testbench |
+| flow/ | the control logic through the kit's OpenROAD flow |
+| bench/ | ngspice decks, the logic's testbenches, and their measurement and fit scripts |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the open items |
 | tests/ | tests of the measurement scripts, and the planted faults |
-| doc/ | design review, design failures, and the layout images |
+| doc/ | datasheet, design review, design failures, the model's sweep and the plots |
