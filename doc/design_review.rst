@@ -381,3 +381,33 @@ capacitors at ss_cold, 10.4 ohm against 11, because the smaller C_B lowers the
 boost ratio where the transistors are slowest. An earlier run of the same
 configuration on the schematic, before the core was drawn and without the three
 block-alone rows, also met its ten rows.
+
+Release
+-------
+
+``signoff run --release`` was run once on each configuration on 2026-12-23,
+on the revision that added the datasheet. Its last lines were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Last line
+   * - signoff/bootswitch.toml
+     - SIGNOFF PASS bootswitch: 5 passed; not applicable: lef, rebuilt, goals, faults
+   * - signoff/clamp.toml
+     - SIGNOFF PASS clamp: 6 passed; not applicable: lef, rebuilt, goals
+   * - signoff/detector.toml
+     - SIGNOFF PASS detector: 5 passed; not applicable: lef, rebuilt, goals, faults
+   * - signoff/halo.toml
+     - SIGNOFF FAIL halo (not signed off): 2 passed; failed: spec; not
+       applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+In signoff/halo.toml 33 of the 34 rows were met and all three planted faults
+were caught. The one failure is bootstrap_stress, 1.048 to 1.058 x VDD2
+against 1.0 (worst at ss_cold), the row that stays open after its three
+recorded attempts (see the design failure "Bootstrap devices above VDD2 at
+switching edges"). A release bar allows no open row, and only the owner of
+the specification can mark a row out of reach, so the cell is not released.
+Every device of the bootstrap stays at or below 1.48 V, under the 1.65 V of
+the device_stress row.
