@@ -189,3 +189,25 @@ def test_sweep_reads_the_printed_fit(tmp_path):
         model_sweep.read_fit(log)
     with pytest.raises(MeasurementError):
         model_sweep.read_fit(tmp_path / "none.log")
+
+
+def test_model_clamp_in_each_vdd2_state(tmp_path):
+    """Under 0.3 A the pad sits on the clamp's I-V, or a trigger level above a powered VDD2."""
+    root = BENCH.parent
+    image = tmp_path / "protection.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(root / "model" / "halo_model.sv"),
+                    str(root / "tests" / "cases" / "model" / "protection_tb.sv")], check=True)
+    clamp_v = [0.5, 0.6, 0.8, 1.0, 1.3, 1.6, 1.9, 2.2]
+    arguments = [f"+clamp_v_{index}={value}" for index, value in enumerate(clamp_v)]
+    output = subprocess.run(["vvp", "-n", str(image), "+vdd2_v=1.2", "+trigger_v=0.7", *arguments],
+                            capture_output=True, text=True, check=True).stdout
+    readings = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 5:
+            readings[(words[0], words[1])] = (float(words[2]), float(words[3]), int(words[4]))
+    assert readings[("powered", "idle")] == (0.6, 1.2, 0)
+    assert readings[("powered", "early")][0] == pytest.approx(1.9)
+    assert readings[("floating", "early")][0] == pytest.approx(1.6)
+    assert readings[("floating", "early")][2] == 1
+    assert readings[("floating", "late")][1] > readings[("floating", "early")][1]

@@ -1,0 +1,35 @@
+`timescale 1ps / 1fs
+
+// Pad and VDD2_E of the model under a 0.3 A pulse in each VDD2 state
+module protection_tb;
+  import halo_model_pkg::*;
+
+  real v_source = 0.6;
+  real i_pad = 0.0;
+  real held, v_pad, vdd2_e;
+  logic clk = 1'b0;
+  logic sample_en = 1'b0;
+  logic clamp_on;
+  vdd2_state_t vdd2_state;
+
+  halo_model dut (.v_source, .i_pad, .clk, .sample_en, .vdd2_state, .held, .v_pad, .vdd2_e, .clamp_on);
+
+  task automatic pulse(input vdd2_state_t state, input string name);
+    vdd2_state = state;
+    i_pad = 0.0;
+    #20000;
+    $display("%s idle %.4f %.4f %0d", name, v_pad, vdd2_e, clamp_on);
+    i_pad = 0.3;
+    #200;
+    $display("%s early %.4f %.4f %0d", name, v_pad, vdd2_e, clamp_on);
+    #1800;
+    $display("%s late %.4f %.4f %0d", name, v_pad, vdd2_e, clamp_on);
+    i_pad = 0.0;
+  endtask
+
+  initial begin
+    pulse(VDD2_POWERED, "powered");
+    pulse(VDD2_FLOATING, "floating");
+    $finish;
+  end
+endmodule
