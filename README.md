@@ -31,7 +31,7 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
 The figures come from one run of `make check` (2026-12-23), which runs
 `signoff run` on every configuration in signoff/ over the five corners (tt
 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and 125 C), and
-`.ci/run` in a clean clone gave the same figures (CI_RUN). The clamp, the
+`.ci/run` in a clean clone of revision 97cd43f gave the same figures. The clamp, the
 detector and the bootstrapped switch are drawn, and every whole-cell row
 simulates their extracted netlists (capacitance only); the phase generator,
 the hold array and the control logic stay schematic with estimated wire
@@ -76,7 +76,9 @@ Four planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
 strap one strip short (the clamp's LVS), Mb driven by PHI1 in place of PHI1E
 (the fitted sampling instant), and VALID one sample early (logic bench).
 
-CI_TIME
+That run of `.ci/run`, every configuration and the 149 tests included, took
+14 min 48 s on 8 cores and 93 CPU-minutes, within the budget of about 150
+CPU-minutes that lets CI finish on a 2-core machine too (not run on one).
 
 The one open item, with its reason, is in `signoff/pending`, and the release
 runs are recorded in `doc/design_review.rst` (Release). The review of the plan
