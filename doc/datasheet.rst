@@ -132,7 +132,7 @@ resistance.
    * - Held gain
      - -1.0 to +0.2 dB
      - -0.011 dB
-     - -0.016 dB (ff_hot)
+     - -0.016 dB (ff_hot) to -0.009 dB (ff_cold)
      - extracted core
    * - VDD2 current at 10 MS/s
      - at most 100 uA

@@ -124,7 +124,7 @@ Findings
      - note
      - Restated at about 25 minutes on 8 cores.
      - CI wall time
-     - ``.ci/run`` in a clean clone took 14 min 48 s on 8 cores (93
+     - ``.ci/run`` in a clean clone took 17 min 22 s on 8 cores (104
        CPU-minutes), every configuration and the tests included
    * - 12
      - With the pad within a threshold of VDD2, Mp3 is off and VDD2_E is held
@@ -240,7 +240,7 @@ Findings
      - Budget of about 150 CPU-minutes, the model as one whole-cell record
        and block benches a corner, its fault on the shortest row.
      - CI wall and CPU time with each landing
-     - ``.ci/run`` in a clean clone took 14 min 48 s on 8 cores and 93
+     - ``.ci/run`` in a clean clone took 17 min 22 s on 8 cores and 104
        CPU-minutes with the model bench at five corners, the logic, the flow
        and four planted faults. The model's fault is caught on the
        track-and-hold bench, about a minute a corner.

@@ -31,7 +31,7 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
 The figures come from one run of `make check` (2026-12-23), which runs
 `signoff run` on every configuration in signoff/ over the five corners (tt
 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and 125 C), and
-`.ci/run` in a clean clone of revision 97cd43f gave the same figures. The clamp, the
+`.ci/run` in a clean clone of revision f827115 gave the same figures. The clamp, the
 detector and the bootstrapped switch are drawn, and every whole-cell row
 simulates their extracted netlists (capacitance only); the phase generator,
 the hold array and the control logic stay schematic with estimated wire
@@ -45,7 +45,7 @@ not simulated.
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
 | SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 80.4 dB | 69.9 dB (ss_cold) |
-| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.016 dB (ff_hot) |
+| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.016 dB (ff_hot) to -0.009 dB (ff_cold) |
 | VDD2 current at 10 MS/s | at most 100 uA | 9.2 uA | |
 | Start-up, samples after reset | at most 8 | 3 | 3 |
 | Pad peak, 0.3 A stress | at most 3.0 V | 1.93 V | 2.37 V (ss_hot) |
@@ -76,8 +76,8 @@ Four planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
 strap one strip short (the clamp's LVS), Mb driven by PHI1 in place of PHI1E
 (the fitted sampling instant), and VALID one sample early (logic bench).
 
-That run of `.ci/run`, every configuration and the 149 tests included, took
-14 min 48 s on 8 cores and 93 CPU-minutes, within the budget of about 150
+That run of `.ci/run`, every configuration and the 150 tests included, took
+17 min 22 s on 8 cores and 104 CPU-minutes, within the budget of about 150
 CPU-minutes that lets CI finish on a 2-core machine too (not run on one).
 
 The one open item, with its reason, is in `signoff/pending`, and the release
