@@ -61,13 +61,18 @@ def source_command(folder):
     return f"signoff run signoff/{config}.toml"
 
 
+def read_text(path):
+    """A run's file as text; a file that cannot be read fails the plot."""
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+
+
 def netlist_label(folder):
     """Which drawn blocks a run simulated as extracted, from its cells.spice."""
     path = folder / "cells.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     cells = re.findall(r"(?m)^\.subckt\s+(\S+)", text)
     if not cells:
         raise MeasurementError(f"{path}: defines no subcircuit")
@@ -133,10 +138,7 @@ def limit(name, bound):
 
 def printed_figures(path, names):
     """Figures printed as NAME = NUMBER in a run's log, each exactly once."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     figures = {}
     for name in names:
         found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
@@ -153,10 +155,7 @@ def printed_figures(path, names):
 
 def deck_parameter(path, name):
     """The last numeric .param NAME= of a run's deck, as ngspice takes it."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     found = re.findall(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*(\S+)", text)
     if not found:
         raise MeasurementError(f"{path}: no .param {name}")
@@ -245,10 +244,7 @@ def switch_data(runs):
 def read_model_sweep(path):
     """Rows of the model's SFDR sweep by sweep name, each sorted along its own axis."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    lines = read_text(path).splitlines()
     rows = [(number, line.strip()) for number, line in enumerate(lines, 1)
             if line.strip() and not line.lstrip().startswith("#")]
     if not rows or rows[0][1] != MODEL_HEADER:

@@ -235,6 +235,11 @@ the switch stays at or below 1.48 V, under the 1.65 V that the SG13G2 Process
 Specification (sections 2.1 and 2.2) allows, so the open row is against VDD2
 and not against the oxide's limit.
 
+The curves below are drawn by ``make plots`` from the run folders of that
+same run of ``make check``, so they show the extracted core, except the
+model's SFDR, which is the model's own sweep. Each plot names its netlist and
+run in its footnote.
+
 Sampling
 ~~~~~~~~
 
