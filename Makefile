@@ -37,6 +37,7 @@ $(LAYOUT_OUT)/%.gds:
 	test -s $@
 
 $(foreach block,$(DRAWN),$(eval $(LAYOUT_OUT)/$(block)/$(block).gds: layout/$(block).tcl))
+$(LAYOUT_OUT)/bootswitch/bootswitch.gds: layout/row.tcl
 
 # logic through the kit's OpenROAD flow, into build/flow
 flow:

@@ -1,10 +1,5 @@
 First SAR trial after sampling 1.0 V, with the comparator side lifted
 .include ../circuit/halo_cell.spice
-.include ../circuit/clamp.spice
-.include ../circuit/detector.spice
-.include ../circuit/bootswitch.spice
-.include ../circuit/phasegen.spice
-.include ../circuit/holdarray.spice
 
 * lift = 0 leaves the lift capacitor at VSS2, which shows the lost sample
 .param lift=1

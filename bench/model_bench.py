@@ -40,18 +40,26 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
-def run_deck(run_dir, deck):
-    """Simulate a bench deck with the corner's header and the signed-off netlists in place of the cells."""
-    lines = (ROOT / "bench" / deck).read_text().splitlines()
+def without_cells(lines, folder):
+    """Lines with every include expanded in place, less the listed cells, which the netlist holds."""
     body = []
-    for line in lines[1:]:
+    for line in lines:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
-            target = (ROOT / "bench" / words[1]).resolve()
-            if target.parent == ROOT / "circuit" and target.stem in LISTED_CELLS:
+            target = (folder / words[1]).resolve()
+            if target.parent == ROOT / "circuit":
+                if target.stem not in LISTED_CELLS:
+                    body += without_cells(target.read_text().splitlines(), target.parent)
                 continue
             line = f".include {target}"
         body.append(line)
+    return body
+
+
+def run_deck(run_dir, deck):
+    """Simulate a bench deck with the corner's header and the signed-off netlists in place of the cells."""
+    lines = (ROOT / "bench" / deck).read_text().splitlines()
+    body = without_cells(lines[1:], ROOT / "bench")
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stdcells]
     text = "\n".join([lines[0], *(f".include {path}" for path in includes), *body]) + "\n"

@@ -1,10 +1,5 @@
 Whole-cell record for the real-number model, a full-scale sine at 7/16 of the clock
 .include ../circuit/halo_cell.spice
-.include ../circuit/clamp.spice
-.include ../circuit/detector.spice
-.include ../circuit/bootswitch.spice
-.include ../circuit/phasegen.spice
-.include ../circuit/holdarray.spice
 
 * cell and CDAC load
 Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell

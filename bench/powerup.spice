@@ -1,10 +1,5 @@
 Clamp current while VDD2 ramps up with the pad at 0.6 V
 .include ../circuit/halo_cell.spice
-.include ../circuit/clamp.spice
-.include ../circuit/detector.spice
-.include ../circuit/bootswitch.spice
-.include ../circuit/phasegen.spice
-.include ../circuit/holdarray.spice
 
 * settling time before the ramp
 .param settle_us=10

@@ -1,10 +1,5 @@
 Whole-cell sampling of a full-scale sine at 31/64 of the clock
 .include ../circuit/halo_cell.spice
-.include ../circuit/clamp.spice
-.include ../circuit/detector.spice
-.include ../circuit/bootswitch.spice
-.include ../circuit/phasegen.spice
-.include ../circuit/holdarray.spice
 
 * cell and CDAC load
 Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell

@@ -29,6 +29,11 @@ Xhold hold bot phi1e phi1b vdd2 0 holdarray
 XCdac1 hold bot cap_cmim w=25.82u l=25.82u  $ CDAC load, two 1 pF units
 XCdac2 hold bot cap_cmim w=25.82u l=25.82u
 
+* phase routes, estimated as in the top level
+Cwire_phi1 phi1 0 10f
+Cwire_phi1b phi1b 0 10f
+Cwire_phi1e phi1e 0 10f
+
 .control
 set num_threads=1
 tran 50p 1.3u

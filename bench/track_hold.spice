@@ -1,10 +1,5 @@
 Track and hold of the cell, characterised for the real-number model
 .include ../circuit/halo_cell.spice
-.include ../circuit/clamp.spice
-.include ../circuit/detector.spice
-.include ../circuit/bootswitch.spice
-.include ../circuit/phasegen.spice
-.include ../circuit/holdarray.spice
 
 * cell and CDAC load
 Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell

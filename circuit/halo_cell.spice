@@ -1,5 +1,10 @@
 * halo-sampler analog input cell, top level
 .include ../build/rtl/halo_ctrl.spice
+.include clamp.spice
+.include detector.spice
+.include bootswitch.spice
+.include phasegen.spice
+.include holdarray.spice
 
 .subckt halo_cell PAD HOLD BOT CLK RST_N VALID VDD2 VSS2
 
@@ -26,5 +31,8 @@ Rwire_source clamp_source VSS2 0.228 tc1=3.5e-3  $ 0.22 route, 0.0081 source str
 Cwire_pad PAD VSS2 60f
 Cwire_hold HOLD VSS2 20f
 Cwire_bot BOT VSS2 20f
+Cwire_phi1 phi1 VSS2 10f  $ phase routes to the switch and the array
+Cwire_phi1b phi1b VSS2 10f
+Cwire_phi1e phi1e VSS2 10f
 
 .ends halo_cell

@@ -53,9 +53,4 @@ XMc1n phi1b_a PHI1B VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.4u
 XMc2p phi1b_late phi1b_a VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.4u  $ delay stage
 XMc2n phi1b_late phi1b_a VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.4u
 
-* The phase nets are estimated wiring to the switch and the array.
-Cwire_phi1 PHI1 VSS2 10f
-Cwire_phi1b PHI1B VSS2 10f
-Cwire_phi1e PHI1E VSS2 10f
-
 .ends phasegen
