@@ -16,7 +16,7 @@ Xdetector PAD VDD2 vdd2_e VSS2 detector
 Xctrl CLK RST_N sample_en VALID VDD2 VSS2 halo_ctrl
 Xphase CLK sample_en phi1 phi1b phi1e VDD2 VSS2 phasegen
 Xswitch PAD HOLD phi1 phi1b VDD2 VSS2 bootswitch
-Xhold HOLD BOT phi1e phi1b VDD2 VSS2 holdarray
+Xhold HOLD BOT phi1e VSS2 holdarray
 
 * stress path metal
 * Extraction gives capacitance only, so the metal that carries the stress current
