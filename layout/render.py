@@ -32,6 +32,7 @@ LAYERS = [
     ("Metal5", 67, 0, 0xB03A2E, 5),
     ("MIM", 36, 0, 0xE74C3C, 5),
     ("TopMetal1", 126, 0, 0x5D6D7E, 5),
+    ("TopMetal2", 134, 0, 0xD4AC0D, 5),
 ]
 
 
