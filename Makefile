@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 RTL_OUT := build/rtl
 LAYOUT_OUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := clamp detector bootswitch
+DRAWN := clamp detector bootswitch phasegen
 
 .PHONY: all rtl layout flow plots model-sweep test sample signoff crossings check clean
 
@@ -38,6 +38,7 @@ $(LAYOUT_OUT)/%.gds:
 
 $(foreach block,$(DRAWN),$(eval $(LAYOUT_OUT)/$(block)/$(block).gds: layout/$(block).tcl))
 $(LAYOUT_OUT)/bootswitch/bootswitch.gds: layout/row.tcl
+$(LAYOUT_OUT)/phasegen/phasegen.gds: layout/row.tcl
 
 # logic through the kit's OpenROAD flow, into build/flow
 flow:

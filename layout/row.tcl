@@ -74,10 +74,11 @@ proc cap_drop {net x ytop} {
 # One transistor in its guard ring, centered at x. The ring has no metal on
 # top, so the gate leaves upwards over it. The strips give the nets of the
 # source and drain fingers from left to right, and an outer strip on the
-# bulk net is strapped to the ring instead of going up.
+# bulk net is strapped to the ring instead of going up. With long 1 the ring
+# is placed for the device's own channel length rather than for 0.13 um.
 proc mos {name type x w l nf strips gate bulk args} {
     global rail_top
-    set opts [dict merge {narrow 0 evens 1 left 1 right 1 bottom 1} $args]
+    set opts [dict merge {narrow 0 long 0 evens 1 left 1 right 1 bottom 1} $args]
     set narrow [dict get $opts narrow]
     set left [dict get $opts left]
     set right [dict get $opts right]
@@ -95,6 +96,9 @@ proc mos {name type x w l nf strips gate bulk args} {
         set extra {conn_gates 0 gate_to_polycont 0.28}
     } else {
         set ix [expr {$nf * 0.255 + 0.36}]
+        if {[dict get $opts long]} {
+            set ix [expr {$nf * ($l + 0.38) / 2.0 + 0.36}]
+        }
         set iy [expr {$w / 2.0 + 0.44}]
         set pitch [expr {$l + 0.38}]
         set strip_half [expr {max($w / 2.0 - 0.07, 0.105)}]
@@ -175,6 +179,8 @@ proc next {name type w l nf strips gate bulk args} {
     global cursor
     if {[dict exists $args narrow] && [dict get $args narrow]} {
         set half 1.03
+    } elseif {[dict exists $args long] && [dict get $args long]} {
+        set half [expr {$nf * ($l + 0.38) / 2.0 + 0.66}]
     } else {
         set half [expr {$nf * 0.255 + 0.66}]
     }
