@@ -13,8 +13,8 @@ XMen PHI1E en_n VSS2 VSS2 sg13_lv_nmos w=1u l=0.13u
 
 * Delays come from long-channel inverters: two stages give about 220 ps at
 * ff_cold and 540 ps at ss_hot, so every gap stays above 150 ps. As drawn,
-* each stage also drives 7 to 14 fF of Metal3 track, and the gaps grow to
-* 0.8 ns at ff_cold and 2.1 ns at ss_hot.
+* each stage also drives 3 to 9 fF of risers and Metal3 track, and the gaps
+* grow to at least 0.54 ns at ff_cold and 1.37 ns at ss_hot.
 * enable delay, sets PHI1E ahead of PHI1
 XMa1p en_a en_n VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.4u  $ delay stage
 XMa1n en_a en_n VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.4u

@@ -8,11 +8,24 @@ box 0 0 0 0
 # and enable delay, the PHI1 branch and the PHI1B branch, each with its NMOS
 # and PMOS side by side. The groups alternate in order, so that neighbouring
 # PMOS share one well and neighbouring NMOS one VSS2 rail.
+
+# The delay stages drive little more than their next gates, so the risers
+# and tracks set much of their delay. Nets of different groups therefore
+# share a track height where their spans do not meet, the tracks sit 1 um
+# apart, and the delay nets take the lowest ones. A reordered row can make two
+# spans on one height meet, which LVS shows as a short.
 set track_y [dict create \
-    VSS2 4.5 VDD2 5.2 CLK 5.9 SAMPLE_EN 6.6 gate_mid 7.3 en_n 8.0 PHI1E 8.7 \
-    en_a 9.4 en_n_late 10.1 en_late 10.8 r1_mid 11.5 r1 12.2 s1 12.9 PHI1 13.6 \
-    phi1_a 14.3 phi1_late 15.0 r2_mid 15.7 r2 16.4 s2 17.1 PHI1B 17.8 \
-    phi1b_a 18.5 phi1b_late 19.2]
+    en_a 4.5 phi1_a 4.5 phi1b_a 4.5 \
+    en_n 5.5 s1 5.5 s2 5.5 \
+    PHI1E 6.5 r1 6.5 r2 6.5 \
+    en_n_late 7.5 r2_mid 7.5 \
+    gate_mid 8.5 phi1_late 8.5 \
+    CLK 9.5 phi1b_late 9.5 \
+    en_late 10.5 \
+    SAMPLE_EN 11.5 PHI1 11.5 PHI1B 11.5 \
+    r1_mid 12.5 \
+    VDD2 13.5 \
+    VSS2 14.5]
 set track_width [dict create]
 set track_x [dict create]
 set rail_bottom -1.25
