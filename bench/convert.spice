@@ -43,13 +43,15 @@ XClift5 lift BOT cap_cmim w=12.91u l=12.91u
 XMlift_p lift lift_in VDD2 VDD2 sg13_lv_pmos w=4u l=0.13u  $ lift driver
 XMlift_n lift lift_in 0 0 sg13_lv_nmos w=2u l=0.13u
 
-* SAR timing: plates off HOLD at 272 ns, then BOT lifted and the first
-* trial at mid-scale from 273 ns
-Vtrack track 0 pwl(0 {vdd} 272n {vdd} 272.1n 0)
-Vtrack_n track_n 0 pwl(0 0 272n 0 272.1n {vdd})
-Vlift_in lift_in 0 pwl(0 {vdd} 273n {vdd} 273.1n {vdd*(1-lift)})
-Vconvert convert 0 pwl(0 0 273n 0 273.1n {vdd})
-Vconvert_n convert_n 0 pwl(0 {vdd} 273n {vdd} 273.1n 0)
+* SAR timing: plates off HOLD at 275 ns, then BOT lifted and the first
+* trial at mid-scale from 276 ns
+* M_S opens when PHI1B rises, which the drawn phase generator's delays put up
+* to about 3.5 ns after CLK's fall at ss, so the SAR waits 5 ns.
+Vtrack track 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
+Vtrack_n track_n 0 pwl(0 0 275n 0 275.1n {vdd})
+Vlift_in lift_in 0 pwl(0 {vdd} 276n {vdd} 276.1n {vdd*(1-lift)})
+Vconvert convert 0 pwl(0 0 276n 0 276.1n {vdd})
+Vconvert_n convert_n 0 pwl(0 {vdd} 276n {vdd} 276.1n 0)
 
 .control
 set num_threads=1

@@ -26,8 +26,11 @@ EXTRACTED = """* The cells of bench test
 * bootswitch, extracted by Magic
 .subckt bootswitch PAD HOLD PHI1 PHI1B VDD2 VSS2
 .ends bootswitch
-* holdarray
-.subckt holdarray HOLD BOT PHI1E PHI1B VDD2 VSS2
+* phasegen, extracted by Magic
+.subckt phasegen CLK SAMPLE_EN PHI1 PHI1B PHI1E VDD2 VSS2
+.ends phasegen
+* holdarray, extracted by Magic
+.subckt holdarray HOLD BOT PHI1E VSS2
 .ends holdarray
 """
 
@@ -243,7 +246,7 @@ def test_netlist_labels(tmp_path):
         (tmp_path / name).mkdir()
         (tmp_path / name / "cells.spice").write_text(text)
         labels[name] = plots.netlist_label(tmp_path / name)
-    assert labels == {"core": "extracted core", "plain": "schematic", "switch": "extracted bootswitch"}
+    assert labels == {"core": "extracted blocks", "plain": "schematic", "switch": "extracted bootswitch"}
 
 
 def test_source_commands():
@@ -261,7 +264,7 @@ def test_bench_in_two_folders_fails(tmp_path):
 def test_runs_on_different_netlists_fail(tmp_path):
     add_switch(tmp_path / "halo")
     (tmp_path / "halo" / "spec" / "switch" / "ff_cold" / "cells.spice").write_text(SCHEMATIC)
-    with pytest.raises(MeasurementError, match="differ in netlist: extracted core, schematic"):
+    with pytest.raises(MeasurementError, match="differ in netlist: extracted blocks, schematic"):
         plots.switch_data(plots.Runs([tmp_path / "halo"]))
 
 
