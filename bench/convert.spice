@@ -60,8 +60,8 @@ tran 0.1n 400n uic
 
 * lowest BOT in hold, and its drift over 100 ns once the trial has settled
 meas tran bot_low min v(BOT) from=270.5n to=400n
-meas tran bot_start find v(BOT) at=293n
-meas tran bot_end find v(BOT) at=393n
+meas tran bot_start find v(BOT) at=296n
+meas tran bot_end find v(BOT) at=396n
 let bot_drift = (bot_end - bot_start)*1e3
 echo "bot_min_v = $&bot_low"
 echo "bot_drift_mv = $&bot_drift"
