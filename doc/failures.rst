@@ -184,3 +184,42 @@ Once the track-and-hold bench used the whole cell, its first run in the model
 bench failed with the control logic's standard cells unknown, because the
 signed-off netlist holds only the listed blocks. The model bench now includes
 the kit's standard-cell netlist in every deck that it writes.
+
+Unused ports of the hold array against LVS
+------------------------------------------
+The hold array's subcircuit carried PHI1B and VDD2 as ports, although no
+device used them. Once the array was drawn, LVS refused both, since a port
+needs a label on a drawn shape of the top cell and these nets had none. The
+subcircuit is now holdarray HOLD BOT PHI1E VSS2, and the top level, the switch
+bench and the hold_phase fault follow it.
+
+BOT's capacitance to VSS2 in the drawn array
+--------------------------------------------
+The plan took Mb's drain junction as most of BOT's capacitance to VSS2. In the
+first drawn array the wiring gave 13.3 fF of the total, about 7.3 fF of it from
+the centre top plates to the surrounding VSS2 frame in TopMetal1, and BOT
+followed a HOLD step by 0.99302 at ss with bcs capacitors (hold_follow bench,
+signoff/holdarray.toml). The top-plate contact now covers 60% of each unit's
+side, which opens the gap between the BOT and VSS2 plates from 2.2 to 7.2 um,
+and the frame stays open under BOT's TopMetal2 feed. The wiring dropped to
+10.0 fF and the fraction to 0.99422 at worst.
+
+Phase generator delays lengthened by its wiring
+-----------------------------------------------
+The first drawn phase generator, one Metal3 track a net at a 0.7 um pitch,
+gave early and overlap gaps four times those of the schematic (1.28 and
+1.33 ns at tt, 2.12 and 2.19 ns at ss_hot, phase_gaps bench). Each
+long-channel delay node carried 6 to 14 fF of risers and track against about
+3 fF of gate load. Nets of different groups now share a track height, the
+tracks sit 1 um apart and the delay nets take the lowest ones, so the stage
+nodes carry 3 to 9 fF and the gaps are about 2.5 times the schematic's. Every
+gap stays above 0.15 ns, and the longer ones only delay the start of track.
+
+SAR trial before the switch opened
+----------------------------------
+With the phase generator drawn, PHI1B rises, and M_S opens, up to about
+3.4 ns after CLK's fall at ss. The conversion bench took the CDAC's plates off
+HOLD 2 ns after CLK's fall and began the first trial at 3 ns, so M_S still
+held HOLD at the start of the trial and BOT's dip read -3 mV in place of
+-14 mV at ss_hot. The bench now waits 5 ns, and reads BOT's drift 20 ns after
+the trial, as before. The datasheet gives the 5 ns as the SAR's wait.
