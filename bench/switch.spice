@@ -3,11 +3,15 @@ Bootstrapped switch on-resistance and gate stress
 .include ../circuit/phasegen.spice
 .include ../circuit/holdarray.spice
 
-* supply and clock
-Vvdd2 vdd2 0 {vdd}
+* supply, up in 10 ns from an empty part, and clock
+* ngspice found this bench's operating point only through its transient
+* fallback, which can leave the bootstrap latch unsettled, so the run starts
+* from zero with the enable following the supply. The first track phase
+* starts at 20 ns.
+Vvdd2 vdd2 0 pwl(0 0 10n {vdd})
 Vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 Rclk clk_src clk 50
-Ven en_src 0 {vdd}
+Ven en_src 0 pwl(0 0 10n {vdd})
 Ren en_src en 1k
 
 * Input levels 0.2 to 1.0 V, one per clock period from 100 ns, then a
@@ -36,7 +40,9 @@ Cwire_phi1e phi1e 0 10f
 
 .control
 set num_threads=1
-tran 50p 1.3u
+* Output starts at 15 ns, after the supply ramp and before the first clock
+* edge, so the stress script sees every clock edge but not the ramp.
+tran 50p 1.3u 15n uic
 
 * every node for the device stress script
 write stress.raw
@@ -66,13 +72,13 @@ print ron_0p2_ohm ron_0p4_ohm ron_0p6_ohm ron_0p8_ohm ron_1p0_ohm
 * gate stress over the sine
 let vgs = v(xswitch.gate) - v(pad)
 let vgd = v(xswitch.gate) - v(hold)
-meas tran vgs_peak max vgs from=10n to=1.3u
-meas tran vgd_peak max vgd from=10n to=1.3u
+meas tran vgs_peak max vgs from=15n to=1.3u
+meas tran vgd_peak max vgd from=15n to=1.3u
 echo "vgs_max_v = $&vgs_peak"
 echo "vgd_max_v = $&vgd_peak"
 
 * sampling delay, CLK falling to PHI1E falling
-let half = v(vdd2)[0]/2
+let half = v(vdd2)[length(v(vdd2)) - 1]/2
 meas tran delay_s trig v(clk) val=$&half fall=3 targ v(phi1e) val=$&half fall=3
 let delay_ns = delay_s*1e9
 echo "sample_delay_ns = $&delay_ns"
