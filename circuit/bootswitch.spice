@@ -4,14 +4,14 @@
 * sampling switch
 XMs PAD gate HOLD VSS2 sg13_lv_nmos w=50u l=0.13u ng=10  $ Ron 22 ohm at 0.6 V and 8 ohm change over the input at ss_cold
 
-* boost capacitor, 2 pF
-XCb1 boost cbot cap_cmim w=18.26u l=18.26u  $ four 0.5 pF units give a boost ratio near 0.89
-XCb2 boost cbot cap_cmim w=18.26u l=18.26u
-XCb3 boost cbot cap_cmim w=18.26u l=18.26u
-XCb4 boost cbot cap_cmim w=18.26u l=18.26u
+* boost capacitor, 2.05 pF
+XCb1 boost cbot cap_cmim w=18.5u l=18.5u  $ four 0.51 pF units give a boost ratio near 0.89 with the 4 um Mchg
+XCb2 boost cbot cap_cmim w=18.5u l=18.5u
+XCb3 boost cbot cap_cmim w=18.5u l=18.5u
+XCb4 boost cbot cap_cmim w=18.5u l=18.5u
 
 * recharge in hold
-XMchg VDD2 gate boost boost sg13_lv_pmos w=2u l=0.13u  $ refills C_B within a hold phase, also from empty
+XMchg VDD2 gate boost boost sg13_lv_pmos w=4u l=0.13u  $ brings boost down to VDD2 as fast as the gate falls, and refills C_B from empty
 XMcbn cbot late VSS2 VSS2 sg13_lv_nmos w=4u l=0.13u  $ grounds C_B's bottom plate in well under 1 ns
 
 * bottom plate to the input in track
@@ -24,14 +24,27 @@ XMpd ptop PHI1 cbot VSS2 sg13_lv_nmos w=2u l=0.13u  $ starts track by pulling Mt
 XMpb ptop gate cbot VSS2 sg13_lv_nmos w=0.3u l=0.13u  $ keeps Mtop's gate at the bottom plate once the gate is up
 
 * gate discharge in hold
+* The discharge starts from PHI1's fall, 0.4 to 0.6 ns ahead of PHI1B's rise.
+* Until M_S opens, HOLD and the floating BOT follow the input, so on the
+* steepest falling slope each 0.1 ns took BOT 1.2 mV lower.
+XMinvp phi1_n PHI1 VDD2 VDD2 sg13_lv_pmos w=2u l=0.13u  $ Moff2's gate up in about 80 ps at ss_hot
+XMinvn phi1_n PHI1 VSS2 VSS2 sg13_lv_nmos w=2u l=0.13u  $ as strong as Minvp, so that Moff2 lets go of the gate soon after PHI1 rises
 XMoff1 gate VDD2 off VSS2 sg13_lv_nmos w=10u l=0.13u ng=2  $ cascode, keeps Moff2's drain below VDD2
-XMoff2 off PHI1B VSS2 VSS2 sg13_lv_nmos w=10u l=0.13u ng=2  $ gate node down in about 100 ps
+XMoff2 off phi1_n VSS2 VSS2 sg13_lv_nmos w=10u l=0.13u ng=2  $ gate node down in about 100 ps
 
-* Moff2 pulls the floating gate about 50 mV below VSS2 when PHI1B falls. The
-* dummy, switched the other way close behind it, puts that charge back.
+* Moff2 pulls the gate about 50 mV below VSS2 when it turns off. The dummy,
+* switched the other way close behind it, puts that charge back.
 XMoffd off compensate off VSS2 sg13_lv_nmos w=5u l=0.13u ng=2  $ half of Moff2, channel charge to one side
-XMcp compensate PHI1B VDD2 VDD2 sg13_lv_pmos w=2u l=0.13u  $ dummy's edge within about 30 ps of PHI1B's at ff_cold
-XMcn compensate PHI1B VSS2 VSS2 sg13_lv_nmos w=1u l=0.13u
+XMcp compensate phi1_n VDD2 VDD2 sg13_lv_pmos w=2u l=0.13u  $ dummy's edge within about 30 ps of Moff2's
+XMcn compensate phi1_n VSS2 VSS2 sg13_lv_nmos w=1u l=0.13u
+
+* Moff2 and the dummy's inverter no longer load PHI1B, which then overshot
+* VDD2 by 15 mV more, so a capacitor stands in for their gates.
+XCphi PHI1B VSS2 cap_cmim w=3.8u l=3.8u  $ 22 fF, the gate capacitance of Moff2, Mcp and Mcn
+
+* M_S's turn-off charge takes HOLD and BOT about 20 mV down in hold. Ckick
+* returns about a quarter of it from phi1_n's rail-to-rail edge.
+XCkick phi1_n HOLD cap_cmim w=4u l=4u  $ 24 fF, lifts HOLD and BOT by about 5 mV
 
 * The bottom plate is grounded only once the gate discharge has turned Min
 * off, so that the pad is never shorted to VSS2. It is released only once
