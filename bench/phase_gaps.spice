@@ -19,7 +19,7 @@ Rin in_src pad 200
 * device under test and its loads
 Xphase clk en phi1 phi1b phi1e vdd2 0 phasegen
 Xswitch pad hold phi1 phi1b vdd2 0 bootswitch
-Xhold hold bot phi1e phi1b vdd2 0 holdarray
+Xhold hold bot phi1e 0 holdarray
 XCdac1 hold bot cap_cmim w=25.82u l=25.82u  $ CDAC load, two 1 pF units
 XCdac2 hold bot cap_cmim w=25.82u l=25.82u
 

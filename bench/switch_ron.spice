@@ -1,8 +1,10 @@
 Bootstrapped switch alone, on-resistance at 0.6 V input
 .include ../circuit/bootswitch.spice
 
-* supply and non-overlapping phases, hold first, track from 50.5 ns of each period
-Vvdd2 vdd2 0 {vdd}
+* supply, up in 10 ns from an empty part
+Vvdd2 vdd2 0 pwl(0 0 10n {vdd})
+
+* non-overlapping phases, hold first, track from 50.5 ns of each period
 Vphi1 phi1_src 0 pulse(0 {vdd} 50.5n 100p 100p 48.9n 100n)
 Rphi1 phi1_src phi1 50
 Vphi1b phi1b_src 0 pulse({vdd} 0 49.7n 100p 100p 50.3n 100n)
@@ -30,7 +32,9 @@ XCcm3 hold 0 cap_cmim w=25.82u l=25.82u
 .control
 set num_threads=1
 save v(pad) v(hold)
-tran 50p 400n
+* The bootstrap latch starts from an empty part rather than from ngspice's
+* fallback state.
+tran 50p 400n uic
 
 * A failed measure keeps the value set before it, and then nothing is printed.
 let drop = v(hold) - v(pad)

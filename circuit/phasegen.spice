@@ -11,14 +11,15 @@ XMgn2 gate_mid SAMPLE_EN VSS2 VSS2 sg13_lv_nmos w=1u l=0.13u
 XMep PHI1E en_n VDD2 VDD2 sg13_lv_pmos w=2u l=0.13u  $ Mb's gate in about 50 ps
 XMen PHI1E en_n VSS2 VSS2 sg13_lv_nmos w=1u l=0.13u
 
-* Delays come from long-channel inverters: two stages give about 220 ps at
-* ff_cold and 540 ps at ss_hot, so every gap stays above 150 ps. As drawn,
-* each stage also drives 3 to 9 fF of risers and Metal3 track, and the gaps
-* grow to at least 0.54 ns at ff_cold and 1.37 ns at ss_hot.
+* Delays come from long-channel inverters, each of which also drives 3 to
+* 9 fF of risers and Metal3 track as drawn. The early gap is kept short, because
+* BOT floats between Mb's and M_S's opening and follows the input's slope: as
+* drawn it is 0.23 ns at ff_cold and 0.58 ns at ss_hot, and every other gap
+* stays above 0.5 ns.
 * enable delay, sets PHI1E ahead of PHI1
 XMa1p en_a en_n VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.4u  $ delay stage
-XMa1n en_a en_n VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.4u
-XMa2p en_n_late en_a VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.4u  $ delay stage
+XMa1n en_a en_n VSS2 VSS2 sg13_lv_nmos w=1u l=0.4u  $ falling edge of the early gap, against its wiring
+XMa2p en_n_late en_a VDD2 VDD2 sg13_lv_pmos w=2u l=0.4u  $ rising edge of the early gap
 XMa2n en_n_late en_a VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.4u
 XMa3p en_late en_n_late VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.13u
 XMa3n en_late en_n_late VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.13u
@@ -26,12 +27,12 @@ XMa3n en_late en_n_late VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.13u
 * PHI1 branch
 XMr1p r1_mid en_n_late VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u  $ series pair of the NOR
 XMr2p r1 phi1b_late r1_mid VDD2 sg13_lv_pmos w=1u l=0.13u
-XMr1n r1 en_n_late VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.13u
+XMr1n r1 en_n_late VSS2 VSS2 sg13_lv_nmos w=0.6u l=0.13u  $ early-gap path, doubled
 XMr2n r1 phi1b_late VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.13u
-XMs1p s1 r1 VDD2 VDD2 sg13_lv_pmos w=0.5u l=0.13u
+XMs1p s1 r1 VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u  $ early-gap path, doubled
 XMs1n s1 r1 VSS2 VSS2 sg13_lv_nmos w=0.3u l=0.13u
 XMo1p PHI1 s1 VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u  $ drives Mpd and the delay
-XMo1n PHI1 s1 VSS2 VSS2 sg13_lv_nmos w=0.5u l=0.13u
+XMo1n PHI1 s1 VSS2 VSS2 sg13_lv_nmos w=1u l=0.13u  $ PHI1 falls into the switch's discharge inverter
 
 * PHI1B branch
 XMr3p r2_mid en_late VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u  $ series pair of the NOR

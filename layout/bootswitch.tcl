@@ -23,12 +23,6 @@ set rail_bottom -1.25
 set rail_top -0.25
 set rail_y -0.75
 
-# TopMetal1 via
-proc top_via {x y} {
-    square metal6 $x $y 0.73
-    square via5 $x $y 0.31
-}
-
 # Top plate out past the bottom plate in TopMetal1, down to a Metal5 island
 # below the capacitors, and on to Metal4
 set island_y 22.3

@@ -12,12 +12,6 @@ set rail_bottom -1.25
 set rail_top -0.25
 set rail_y -0.75
 
-# TopMetal1 via
-proc top_via {x y} {
-    square metal6 $x $y 0.73
-    square via5 $x $y 0.31
-}
-
 # bottom-plate switch
 mos Mb nmos 0 4 0.13 2 {VSS2 BOT VSS2} PHI1E VSS2
 note_track BOT -3.0

@@ -74,7 +74,7 @@ lassign [side {
     {Mgn1 nmos 1 0.13 {en_n gate_mid} CLK}
     {Mgn2 nmos 1 0.13 {gate_mid VSS2} SAMPLE_EN}
     {Men nmos 1 0.13 {PHI1E VSS2} en_n}
-    {Ma1n nmos 0.3 0.4 {en_a VSS2} en_n}
+    {Ma1n nmos 1 0.4 {en_a VSS2} en_n}
     {Ma2n nmos 0.3 0.4 {en_n_late VSS2} en_a}
     {Ma3n nmos 0.3 0.13 {en_late VSS2} en_n_late}
 }] vss_left vss_right
@@ -87,7 +87,7 @@ lassign [side {
     {Mgp2 pmos 0.5 0.13 {en_n VDD2} SAMPLE_EN}
     {Mep pmos 2 0.13 {PHI1E VDD2} en_n}
     {Ma1p pmos 0.5 0.4 {en_a VDD2} en_n}
-    {Ma2p pmos 0.5 0.4 {en_n_late VDD2} en_a}
+    {Ma2p pmos 2 0.4 {en_n_late VDD2} en_a}
     {Ma3p pmos 0.5 0.13 {en_late VDD2} en_n_late}
 }] vdd_left vdd_right
 
@@ -96,7 +96,7 @@ set cursor [expr {$cursor + 1.0}]
 lassign [side {
     {Mr1p pmos 1 0.13 {r1_mid VDD2} en_n_late}
     {Mr2p pmos 1 0.13 {r1 r1_mid} phi1b_late}
-    {Ms1p pmos 0.5 0.13 {s1 VDD2} r1}
+    {Ms1p pmos 1 0.13 {s1 VDD2} r1}
     {Mo1p pmos 1 0.13 {PHI1 VDD2} s1}
     {Mb1p pmos 0.5 0.4 {phi1_a VDD2} PHI1}
     {Mb2p pmos 0.5 0.4 {phi1_late VDD2} phi1_a}
@@ -107,10 +107,10 @@ rail VDD2 $vdd_left $vdd_right
 # PHI1 branch and its delay, NMOS
 set cursor [expr {$cursor + 1.0}]
 lassign [side {
-    {Mr1n nmos 0.3 0.13 {r1 VSS2} en_n_late}
+    {Mr1n nmos 0.6 0.13 {r1 VSS2} en_n_late}
     {Mr2n nmos 0.3 0.13 {r1 VSS2} phi1b_late}
     {Ms1n nmos 0.3 0.13 {s1 VSS2} r1}
-    {Mo1n nmos 0.5 0.13 {PHI1 VSS2} s1}
+    {Mo1n nmos 1 0.13 {PHI1 VSS2} s1}
     {Mb1n nmos 0.3 0.4 {phi1_a VSS2} PHI1}
     {Mb2n nmos 0.3 0.4 {phi1_late VSS2} phi1_a}
 }] vss_left vss_right

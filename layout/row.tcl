@@ -16,6 +16,12 @@ proc via {cut below above x y} {
     square $cut $x $y 0.1
 }
 
+# TopMetal1 via with its landing pad
+proc top_via {x y} {
+    square metal6 $x $y 0.73
+    square via5 $x $y 0.31
+}
+
 proc place {generator name x y args} {
     box position 0 0
     magic::gencell $generator $name {*}$args
