@@ -98,16 +98,42 @@ attempts followed, each checked at all five corners with the switch bench:
 3. The latch output load became 73 fF with a 2 um series pull-down, which holds
    the bottom plate's kick through Mcbn near 25 mV. Ratio 1.019 to 1.028.
 
-The third circuit stands. What is left is the overshoot of PHI1 and PHI1B
+The third circuit stood. What was left is the overshoot of PHI1 and PHI1B
 themselves (PHI1 reaches 1.110 V at ss_cold), which every device gated by a
-phase with its source on a rail sees in full. The row stays open.
+phase with its source on a rail sees in full.
 
 With the switch drawn and extracted the ratio rose to 1.048 to 1.058. The
-largest swings are now the gate against boost of Mchg and Mpu while the gate
+largest swings were then the gate against boost of Mchg and Mpu while the gate
 discharges at the end of track (ss_cold), and the latch's delay devices Mi1n
-and Mi1p at the first clock edge after start (tt). The device_stress row, on
-every device of the switch, the phase generator and the hold array in volts,
-stays at or below 1.48 V against the sg13_lv limit of 1.65 V.
+and Mi1p at every track start. A fourth attempt, checked at all five corners
+with the switch bench on the extracted switch, was aimed at what extraction
+added:
+
+4. Boost came down to VDD2 only after the gate had reached 0 V, which gave
+   Mchg and Mpu 1.143 V at ss_cold, so Mchg is now 4 um. release_n was kicked
+   54 mV above VDD2 through 3.2 fF to late_n and 4.1 fF to late, which gave
+   Mi1n 1.13 V at every track start, so the latch nodes and both phases now run
+   beside VSS2 shields or quiet tracks. Moff2 is driven from PHI1 through a
+   local inverter, and 22 fF on PHI1B takes the place of its gate. C_B's units
+   grew from 18.26 to 18.5 um to make up for the wider Mchg. Ratio 1.014 to
+   1.022 with the switch extracted.
+
+What is left is the phases' own overshoot, 10 to 20 mV above VDD2 and 9 to
+14 mV below VSS2 at every corner, through the gate-drain capacitance of the
+phase generator's output inverters, which every phase-gated device of the
+switch with its source on a rail (Md1, Mr1, Mpd, Minv) sees in full. Meeting
+1.0 would need phase edges that do not overshoot. The row carries its four
+attempts as out of reach and stays open. The device_stress row, on every device
+of the switch, the phase generator and the hold array in volts, stays at or
+below 1.48 V against the sg13_lv limit of 1.65 V.
+
+Steps of the fourth attempt that failed on the way, each on the switch bench
+with the switch extracted: late_n beside PHI1B gave Mq1 1.143 V at ss_cold;
+compensate beside PHI1B kicked PHI1B 25 mV below VSS2 and gave Md1 1.237 V at
+tt; PHI1B, lighter once Moff2 left it, reached 1.116 V at ss_cold until Cphi
+took Moff2's place; and a second discharge device in parallel on the cascode
+node raised Ron at ss_cold from 23.35 to 24.44 ohm, because that node's
+junctions charge from the boosted gate at every track start.
 
 ngspice meas with a window past the end of the run
 --------------------------------------------------
@@ -223,3 +249,35 @@ HOLD 2 ns after CLK's fall and began the first trial at 3 ns, so M_S still
 held HOLD at the start of the trial and BOT's dip read -3 mV in place of
 -14 mV at ss_hot. The bench now waits 5 ns, and reads BOT's drift 20 ns after
 the trial, as before. The datasheet gives the 5 ns as the SAR's wait.
+
+PAD-to-HOLD coupling inside M_S
+-------------------------------
+The drawn switch coupled about 20 fF from PAD to HOLD, which was taken to lie
+in their side-by-side Metal3 tracks. Moving the PAD track to the top of the
+channel left 19.35 fF (extraction of a hand-drawn variant): the coupling was
+in M_S's own strips, 0.21 um apart in Metal1 with full-length Metal2 over
+them. M_S's PAD strips now carry their Metal2 and vias only at the top and its
+HOLD strips only at the bottom, HOLD leaves downwards to a track under the
+rails, and the coupling is 8.43 fF.
+
+BOT's dip in hold set by the input's slope
+------------------------------------------
+The lowest BOT in hold was -48.3 mV at ss_hot against the row's -50 mV. Most
+of it was not the PAD coupling (about -2.4 mV) but the time between Mb's and
+M_S's opening, when BOT floats and follows the input through M_S: 3 ns into
+hold BOT spread from -46 to +13 mV with the input's slope (ss_hot sample run),
+on top of about -16.5 mV of M_S's turn-off charge. M_S's gate now discharges
+from PHI1's fall through a local inverter, 0.4 to 0.6 ns ahead of PHI1B's
+rise, and a 24 fF capacitor from that inverter's output to HOLD returns about
+a quarter of the turn-off charge. A first return capacitor driven from late
+left the minimum at -38.0 mV, because the minimum falls at M_S's cut-off,
+before late rises. With the phase generator as a schematic this gave -30.7 to
+-36.1 mV over the corners.
+
+The drawn phase generator's early gap then undid it. Its wiring had made the
+early gap 1.58 ns at ss_hot (0.54 ns on the schematic), and BOT reached
+-49.6 mV at ss_hot and -38.9 mV at tt (sample runs with every block
+extracted). The devices of the early-gap path are now wider (Ma1n 1 um, Ma2p
+2 um, Mr1n 0.6 um, Ms1p and Mo1n 1 um, at the same lengths), which brings the
+drawn early gap back to 0.23 ns at ff_cold and 0.58 ns at ss_hot, and BOT to
+-34.3 mV at ss_hot and -29.1 mV at tt.
