@@ -238,8 +238,10 @@ gave early and overlap gaps four times those of the schematic (1.28 and
 long-channel delay node carried 6 to 14 fF of risers and track against about
 3 fF of gate load. Nets of different groups now share a track height, the
 tracks sit 1 um apart and the delay nets take the lowest ones, so the stage
-nodes carry 3 to 9 fF and the gaps are about 2.5 times the schematic's. Every
-gap stays above 0.15 ns, and the longer ones only delay the start of track.
+nodes carry 3 to 9 fF and the gaps are about 2.5 times the schematic's. The
+longer overlap gaps only delay the start of track, but the longer early gap
+deepened BOT's dip in hold, and its path was widened later (see BOT's dip in
+hold set by the input's slope).
 
 SAR trial before the switch opened
 ----------------------------------
