@@ -45,8 +45,9 @@ XMlift_n lift lift_in 0 0 sg13_lv_nmos w=2u l=0.13u
 
 * SAR timing: plates off HOLD at 275 ns, then BOT lifted and the first
 * trial at mid-scale from 276 ns
-* M_S opens when PHI1B rises, which the drawn phase generator's delays put up
-* to about 3.5 ns after CLK's fall at ss, so the SAR waits 5 ns.
+* M_S opens as its gate discharges after PHI1's fall, about 1.5 ns after CLK's
+* fall at ss_hot, and the plates must stay on HOLD until then, so the SAR waits
+* 5 ns.
 Vtrack track 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
 Vtrack_n track_n 0 pwl(0 0 275n 0 275.1n {vdd})
 Vlift_in lift_in 0 pwl(0 {vdd} 276n {vdd} 276.1n {vdd*(1-lift)})

@@ -23,6 +23,16 @@ Track and hold
    The held sample is V(HOLD) - V(BOT). M_S's gate is bootstrapped from a
    2 pF capacitor, so its Vgs stays near VDD2 over the input range.
 
+Conversion
+   BOT is grounded in track, so the SAR lifts it before its first trial: a
+   capacitor on BOT (1.25 pF in the conversion bench) is switched from VSS2 to
+   VDD2 once Mb has opened, which keeps BOT above VSS2 while the CDAC moves the
+   input-side plates. M_S opens as its gate discharges after PHI1's fall,
+   about 1.5 ns after CLK's fall at ss_hot, and the CDAC's plates must stay on
+   HOLD until then. The SAR therefore takes its plates off HOLD 5 ns after
+   CLK's fall and starts its first trial 1 ns later, as the conversion bench
+   does.
+
 Start-up and control
    RST_N is an asynchronous, active-low reset. While it is low the phases stop
    and the switch stays open. SAMPLE_EN rises at the second falling CLK edge
@@ -325,14 +335,37 @@ Layout
      - 21.6 x 15.3 um
      - `detector <plots/detector_layout.png>`_
    * - bootstrapped switch
-     - 69.4 x 61.2 um
+     - 74.9 x 67.3 um
      - `bootswitch <plots/bootswitch_layout.png>`_
+   * - phase generator
+     - 92.4 x 15.9 um
+     - `phasegen <plots/phasegen_layout.png>`_
+   * - hold array
+     - 58.2 x 71.5 um
+     - `holdarray <plots/holdarray_layout.png>`_
+
+Each block is one Magic script that places the kit's device generators. The
+clamp's fingers share one gate bus fed by Mp1 near its middle, inside a VSS2
+ring of substrate ties. The detector keeps Mp2 and its two well-select PMOS in
+one n-well of their own. The switch, the phase generator and Mb each have
+their devices in a row in guard rings, with their nets in Metal3 tracks above.
+In the switch M_S's PAD strips leave upwards and its HOLD strips downwards, and
+the latch nodes and both phases run beside VSS2 shields. The hold array is a
+4 x 4 array of 250 fF units with C_H as the centre 2 x 2 and C_CM as the ring
+of twelve around it, so the ring is also C_H's dummy ring. All sixteen Metal5
+plates are HOLD, BOT's four top plates are joined in TopMetal1 and fed in
+TopMetal2 through an opening of the VSS2 frame, and Mb sits at the array's
+lower edge.
 
 .. image:: plots/clamp_layout.png
    :width: 32%
 .. image:: plots/detector_layout.png
    :width: 32%
 .. image:: plots/bootswitch_layout.png
+   :width: 32%
+.. image:: plots/phasegen_layout.png
+   :width: 49%
+.. image:: plots/holdarray_layout.png
    :width: 32%
 
 Why the sizes moved
@@ -372,8 +405,9 @@ bench or a hand case showed it short.
        mid-range and 11 ohm of change over the input are needed.
    * - C_B
      - 0.5 pF
-     - 2 pF
-     - A boost ratio near 0.89 against M_S's gate and the drivers.
+     - 2.05 pF
+     - A boost ratio near 0.89 against M_S's gate and the drivers, and 2.5%
+       more to make up for the wider Mchg.
    * - C_CM
      - none
      - 3 pF
@@ -385,9 +419,28 @@ bench or a hand case showed it short.
      - Carries the track current with BOT within a few mV of VSS2.
    * - Bootstrap drivers
      - plain
-     - weak Mtop, bottom-plate latch, dummy on Moff2
+     - weak Mtop, bottom-plate latch, dummy on Moff2, Mchg 4 um
      - The gate discharge dragged the pad 120 mV low through Mtop and Min,
-       and the bootstrap's devices saw up to 1.21 x VDD2 at the edges.
+       and the bootstrap's devices saw up to 1.21 x VDD2 at the edges. Mchg
+       doubled so that the boost node reaches VDD2 before the gate is fully
+       discharged.
+   * - M_S's gate discharge
+     - from PHI1B
+     - from PHI1's fall through a local inverter, with Ckick 24 fF to HOLD
+     - BOT floats between Mb's and M_S's opening and follows the input's
+       slope, which took it to -48 mV at ss_hot. The earlier turn-off and the
+       returned charge keep it above -40 mV.
+   * - Phase generator, early-gap path
+     - Ma1n 0.3 um, Ma2p 0.5 um, Mr1n 0.3 um, Ms1p and Mo1n 0.5 um
+     - Ma1n 1 um, Ma2p 2 um, Mr1n 0.6 um, Ms1p and Mo1n 1 um
+     - The drawn wiring tripled the early gap, and BOT's dip in hold grows
+       with it. The widths bring the drawn gap back to the schematic's, at the
+       same channel lengths.
+   * - Top-plate contact of the hold array's units
+     - full
+     - 60% of each side
+     - Opens the gap between BOT's and VSS2's top plates, so BOT follows
+       HOLD by at least 0.994.
 
 Not simulated
 -------------
@@ -402,7 +455,9 @@ Not simulated
 - Noise. ngspice's devices are silent in transient and it has no periodic
   noise analysis. The sampled kT/C noise, about 37 uV rms on the 3 pF between
   HOLD and BOT at 27 C, is a hand estimate.
-- The phase generator, the hold array and the control logic are not drawn.
-  Their figures come from their schematics with estimated wire loads.
+- The control logic is simulated as its synthesized netlist of the kit's
+  standard cells, not as its routed layout, and the nets between the blocks
+  carry estimated wire loads (60 fF on PAD, 20 fF on HOLD and BOT, 10 fF on
+  each phase).
 - Mismatch beyond the fixed-seed runs of ten samples on the stress, power-up,
   clamp timer and phase rows.

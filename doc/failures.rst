@@ -245,8 +245,8 @@ hold set by the input's slope).
 
 SAR trial before the switch opened
 ----------------------------------
-With the phase generator drawn, PHI1B rises, and M_S opens, up to about
-3.4 ns after CLK's fall at ss. The conversion bench took the CDAC's plates off
+With the phase generator first drawn, and M_S's gate still discharged from
+PHI1B, M_S opened up to about 3.4 ns after CLK's fall at ss. The conversion bench took the CDAC's plates off
 HOLD 2 ns after CLK's fall and began the first trial at 3 ns, so M_S still
 held HOLD at the start of the trial and BOT's dip read -3 mV in place of
 -14 mV at ss_hot. The bench now waits 5 ns, and reads BOT's drift 20 ns after
