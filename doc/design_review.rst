@@ -284,12 +284,13 @@ Crossings
 ---------
 
 Each block's shortest bench was run once more at the crossings of the
-specification's ranges, outside sign-off, by ``make crossings``
-(bench/crossings.toml) on 2026-12-23, with the drawn core extracted. Every row
-was met. The corners are ss transistors at 1.32 V and -40 C (ss_cold_high),
-ff at 1.08 V and 125 C (ff_hot_low), ss transistors with bcs passives at
-1.08 V and -40 C (ss_cold_bcs), and ff with wcs passives at 1.32 V and 125 C
-(ff_hot_wcs), with tt for reference.
+specification's ranges, outside sign-off, by ``signoff run
+bench/crossings.toml`` (what ``make crossings`` runs) on 2026-12-23, with all
+five analog blocks extracted. Every row was met. The corners are ss
+transistors at 1.32 V and -40 C (ss_cold_high), ff at 1.08 V and 125 C
+(ff_hot_low), ss transistors with bcs passives at 1.08 V and -40 C
+(ss_cold_bcs), and ff with wcs passives at 1.32 V and 125 C (ff_hot_wcs), with
+tt for reference.
 
 .. list-table::
    :header-rows: 1
@@ -331,59 +332,78 @@ ff at 1.08 V and 125 C (ff_hot_low), ss transistors with bcs passives at
      - 0.435
      - 0.359
    * - switch alone, Ron at 0.6 V (at most 40 ohm)
-     - 17.3
-     - 13.8
-     - 23.6
-     - 24.7
-     - 16.9
+     - 17.1
+     - 13.7
+     - 23.3
+     - 24.2
+     - 16.8
+   * - phase generator alone, early gap (at least 0.15 ns)
+     - 0.38
+     - 0.33
+     - 0.44
+     - 0.50
+     - 0.33
+   * - phase generator alone, overlap gap (at least 0.15 ns)
+     - 0.86
+     - 0.79
+     - 0.91
+     - 1.24
+     - 0.69
+   * - hold array alone, BOT follows HOLD (at least 0.99)
+     - 0.9948
+     - 0.9953
+     - 0.9943
+     - 0.9943
+     - 0.9953
    * - switch_ron_mid (at most 40 ohm)
-     - 17.4
+     - 17.3
      - 13.9
-     - 23.7
+     - 23.6
      - 25.0
-     - 17.0
+     - 16.9
    * - switch_ron_delta (at most 11 ohm)
-     - 4.3
+     - 4.2
      - 3.3
      - 5.6
      - 10.4
      - 2.2
    * - phase_early (at least 0.15 ns)
-     - 0.37
+     - 0.38
      - 0.33
-     - 0.42
+     - 0.44
      - 0.50
      - 0.33
    * - phase_overlap (at least 0.15 ns)
-     - 0.42
-     - 0.38
-     - 0.45
-     - 0.59
-     - 0.34
+     - 0.86
+     - 0.79
+     - 0.91
+     - 1.24
+     - 0.69
    * - device_stress (at most 1.65 V)
-     - 1.34
-     - 1.48
-     - 1.20
-     - 1.21
-     - 1.48
+     - 1.30
+     - 1.43
+     - 1.17
+     - 1.17
+     - 1.44
    * - convert_common_mode (at least -50 mV)
-     - -17.9
-     - -17.5
-     - -18.6
-     - -15.8
-     - -19.7
+     - -12.4
+     - -11.7
+     - -13.2
+     - -11.4
+     - -13.1
    * - convert_drift (within 1 mV)
      - -0.003
      - 0.000
-     - -0.67
-     - -0.014
-     - -0.56
+     - -0.69
+     - -0.015
+     - -0.57
 
 The one close figure is the change of M_S's Ron over the input with bcs
 capacitors at ss_cold, 10.4 ohm against 11, because the smaller C_B lowers the
-boost ratio where the transistors are slowest. An earlier run of the same
-configuration on the schematic, before the core was drawn and without the three
-block-alone rows, also met its ten rows.
+boost ratio where the transistors are slowest. The phase generator's gaps and
+the hold array's follow fraction were added to this run when those blocks were
+drawn. Earlier runs of the same configuration, on the schematic and with only
+the clamp, the detector and the switch drawn, also met every row.
 
 Release
 -------

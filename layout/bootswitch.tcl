@@ -47,7 +47,6 @@ proc strip_down {net x y} {
 # each PAD strip and the lower part of each HOLD strip only, and PAD leaves
 # upwards, HOLD downwards.
 proc switch_mos {name x w nf strips} {
-    global rail_top
     set ix [expr {$nf * 0.255 + 0.36}]
     set iy [expr {$w / 2.0 + 0.44}]
     set pitch 0.51
@@ -56,16 +55,7 @@ proc switch_mos {name x w nf strips} {
         viagate 0 full_metal 0 gtc 0 glc 1 grc 1 gbc 1 conn_gates 1 \
         viasrc +40 viadrn -40
 
-    # ring tie, down to the rail
-    set side_top [expr {$y + $iy - 0.11}]
-    set low [expr {$y - $iy - 0.23}]
-    rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x - $ix - 0.07}] $side_top
-    rect metal1 [expr {$x + $ix + 0.07}] $rail_top [expr {$x + $ix + 0.23}] $side_top
-    rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x + $ix + 0.23}] [expr {$y - $iy - 0.07}]
-    foreach corner {-1 1} {
-        set cx [expr {$x + $corner * ($ix + 0.15)}]
-        rect metal1 [expr {$cx - 0.14}] $rail_top [expr {$cx + 0.14}] $low
-    }
+    ring_tie $x $y $ix $iy 1 1 1
 
     set count [llength $strips]
     for {set i 0} {$i < $count} {incr i} {

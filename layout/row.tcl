@@ -77,13 +77,33 @@ proc cap_drop {net x ytop} {
     note_track $net $x
 }
 
+# Metal1 over the sides of a guard ring that the generator drew, down to the
+# rail below
+proc ring_tie {x y ix iy left right bottom} {
+    global rail_top
+    set side_top [expr {$y + $iy - 0.11}]
+    set low [expr {$y - $iy - 0.23}]
+    if {$left} {
+        rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x - $ix - 0.07}] $side_top
+    }
+    if {$right} {
+        rect metal1 [expr {$x + $ix + 0.07}] $rail_top [expr {$x + $ix + 0.23}] $side_top
+    }
+    if {$bottom} {
+        rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x + $ix + 0.23}] [expr {$y - $iy - 0.07}]
+        foreach corner {-1 1} {
+            set cx [expr {$x + $corner * ($ix + 0.15)}]
+            rect metal1 [expr {$cx - 0.14}] $rail_top [expr {$cx + 0.14}] $low
+        }
+    }
+}
+
 # One transistor in its guard ring, centered at x. The ring has no metal on
 # top, so the gate leaves upwards over it. The strips give the nets of the
 # source and drain fingers from left to right, and an outer strip on the
 # bulk net is strapped to the ring instead of going up. With long 1 the ring
 # is placed for the device's own channel length rather than for 0.13 um.
 proc mos {name type x w l nf strips gate bulk args} {
-    global rail_top
     set opts [dict merge {narrow 0 long 0 evens 1 left 1 right 1 bottom 1} $args]
     set narrow [dict get $opts narrow]
     set left [dict get $opts left]
@@ -117,22 +137,7 @@ proc mos {name type x w l nf strips gate bulk args} {
         viagate 0 full_metal 0 gtc 0 glc $left grc $right gbc $bottom \
         evens [dict get $opts evens] {*}$extra
 
-    # ring tie, down to the rail
-    set side_top [expr {$y + $iy - 0.11}]
-    set low [expr {$y - $iy - 0.23}]
-    if {$left} {
-        rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x - $ix - 0.07}] $side_top
-    }
-    if {$right} {
-        rect metal1 [expr {$x + $ix + 0.07}] $rail_top [expr {$x + $ix + 0.23}] $side_top
-    }
-    if {$bottom} {
-        rect metal1 [expr {$x - $ix - 0.23}] $low [expr {$x + $ix + 0.23}] [expr {$y - $iy - 0.07}]
-        foreach corner {-1 1} {
-            set cx [expr {$x + $corner * ($ix + 0.15)}]
-            rect metal1 [expr {$cx - 0.14}] $rail_top [expr {$cx + 0.14}] $low
-        }
-    }
+    ring_tie $x $y $ix $iy $left $right $bottom
 
     # sources and drains
     set count [llength $strips]

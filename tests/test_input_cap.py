@@ -1,5 +1,3 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -37,12 +35,7 @@ def pad_raw(path, track_f, hold_f, sign=1.0, tone_v=0.02, binary=True):
 
 
 def run_script(raw):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(raw)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return wf.run_measurement(SCRIPT, raw)
 
 
 @pytest.mark.parametrize("track_f, hold_f", [(6.6e-12, 0.58e-12), (0.3e-12, 3e-12)])

@@ -1,5 +1,3 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -36,12 +34,7 @@ def startup_raw(path, after_release, before_release=0.4, binary=True):
 
 
 def run_script(raw):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(raw)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return wf.run_measurement(SCRIPT, raw)
 
 
 @pytest.mark.parametrize("glitch_at, expected", [(None, 8), (10, 11)])

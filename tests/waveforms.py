@@ -1,5 +1,8 @@
 """Synthetic bench waveforms and a small ngspice raw-file writer for the tests."""
 
+import subprocess
+import sys
+
 import numpy as np
 
 PERIOD = 100e-9
@@ -75,3 +78,13 @@ def held(time, hold_values, track=None, droop_v_per_s=0.0):
     tracking = track(time) if track is not None else np.full_like(time, 0.6)
     return np.where(in_hold, holding, tracking)
 
+
+
+def run_measurement(script, raw):
+    """Run a measurement script on a raw file, with its name = value lines as figures."""
+    result = subprocess.run([sys.executable, str(script), str(raw)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
