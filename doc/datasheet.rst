@@ -18,10 +18,13 @@ Track and hold
    sampling array (the 1 pF hold capacitor C_H and the SAR's 2 pF CDAC, with
    3 pF of common-mode capacitance from HOLD to VSS2) charges to the input. At
    CLK's fall the early phase PHI1E opens Mb first, so the sample is taken by
-   the bottom plate through a switch whose source sits at ground. M_S opens
-   about 0.25 to 0.55 ns later, and its charge moves HOLD and BOT together.
-   The held sample is V(HOLD) - V(BOT). M_S's gate is bootstrapped from a
-   2 pF capacitor, so its Vgs stays near VDD2 over the input range.
+   the bottom plate through a switch whose source sits at ground. PHI1 falls
+   0.25 to 0.63 ns later (the early gap), M_S's gate discharges from that
+   edge, and M_S opens about 1 ns after Mb at ss_hot. Its charge moves HOLD
+   and BOT together, and a small capacitor from the discharge inverter to HOLD
+   returns about a quarter of it. The held sample is V(HOLD) - V(BOT). M_S's
+   gate is bootstrapped from a 2 pF capacitor, so its Vgs stays near VDD2 over
+   the input range.
 
 Conversion
    BOT is grounded in track, so the SAR lifts it before its first trial: a
@@ -119,11 +122,14 @@ Results
 
 Each figure comes from one run of ``make check`` on 2026-12-23, which runs
 ``signoff run signoff/halo.toml`` over the five corners, and is the same run
-that the README's table names. "Extracted core" means the clamp, the detector
-and the switch as extracted netlists (capacitance only), with the phase
-generator, the hold array and the control logic as schematics with estimated
-wire loads, and the stress-path metal as resistors at maximum sheet
-resistance.
+that the README's table names. "Extracted blocks" means all five analog blocks
+(the clamp, the detector, the switch, the phase generator and the hold array)
+as extracted netlists (capacitance only), with the control logic as its
+synthesized netlist of standard cells, estimated wire loads on the nets
+between the blocks, and the stress-path metal as resistors at maximum sheet
+resistance. The pad capacitance is read with a 20 mV, 10 MHz tone on 0.6 V,
+with the clock stopped in each phase after six sampling periods, and in track
+it holds the sampling array and the CDAC.
 
 .. list-table::
    :header-rows: 1
@@ -136,94 +142,104 @@ resistance.
      - Source
    * - SFDR, 0.8 Vpp at 31/64 fs, 64 samples
      - at least 60 dB (66 stretch)
-     - 80.4 dB
-     - 69.9 dB (ss_cold)
-     - extracted core
+     - 79.8 dB
+     - 69.7 dB (ss_cold)
+     - extracted blocks
    * - Held gain
      - -1.0 to +0.2 dB
      - -0.011 dB
      - -0.016 dB (ff_hot) to -0.009 dB (ff_cold)
-     - extracted core
+     - extracted blocks
    * - VDD2 current at 10 MS/s
      - at most 100 uA
-     - 9.2 uA
+     - 12.2 uA
      -
-     - extracted core
+     - extracted blocks
    * - Start-up, samples after reset until settled
      - at most 8
      - 3
      - 3
-     - extracted core
+     - extracted blocks
    * - M_S on-resistance at 0.6 V
      - at most 40 ohm
-     - 17.4 ohm
-     - 26.9 ohm (ss_hot)
-     - extracted core
+     - 17.3 ohm
+     - 26.8 ohm (ss_hot)
+     - extracted blocks
    * - Change of Ron from 0.2 to 1.0 V
      - at most 11 ohm
-     - 4.3 ohm
-     - 8.9 ohm (ss_cold)
-     - extracted core
+     - 4.2 ohm
+     - 9.0 ohm (ss_cold)
+     - extracted blocks
    * - Lowest BOT in hold
      - at least -50 mV
-     - -43 mV
-     - -48.3 mV (ss_hot)
-     - extracted core
+     - -29 mV
+     - -34.3 mV (ss_hot)
+     - extracted blocks
+   * - Pad capacitance at 10 MHz, clock stopped in track
+     - at most 10 pF
+     - 6.75 pF
+     - 7.36 pF (ss_hot)
+     - extracted blocks
+   * - Pad capacitance at 10 MHz, clock stopped in hold
+     -
+     - 0.573 pF
+     - 0.580 pF (ss_hot)
+     - extracted blocks
    * - Sampling instant ahead of PHI1's fall
      - at least 0.15 ns
-     - 0.38 ns
-     - 0.25 ns (ff_cold)
-     - model fit on the extracted core
+     - 0.41 ns
+     - 0.26 ns (ff_cold)
+     - model fit on the extracted blocks
    * - Model against transistors, largest held difference
      - at most 3 mV
-     - 0.054 mV
-     - 0.33 mV (ff_hot)
-     - model against extracted core
+     - 0.055 mV
+     - 0.18 mV (ff_hot)
+     - model against extracted blocks
    * - Model SFDR at 31/64 fs
      -
-     - 79.0 dB
+     - 80.3 dB
      -
      - model
    * - Pad peak at 0.3 A
      - at most 3.0 V
      - 1.93 V
      - 2.37 V (ss_hot)
-     - extracted core
+     - extracted blocks
    * - Pad peak at 0.5 A
      - at most 3.3 V (stretch)
      - 2.56 V
      - 3.23 V (ss_hot)
-     - extracted core
+     - extracted blocks
    * - Clamp current at power-up, 1 and 10 us ramps
      - at most 50 uA
-     - 0.027 uA
+     - 0.030 uA
      - 2.9 uA (ff_hot, 10 us)
-     - extracted core
+     - extracted blocks
    * - Clamp current on a 1 us pad ramp, VDD2 off
      - at most 50 uA
      - 0.27 uA
      - 7.2 uA (ff_hot)
-     - extracted core
+     - extracted blocks
    * - Pad leakage at 125 C, VDD2 off
      - at most 10 uA
      - 1.37 uA
      - 5.32 uA (ff)
-     - extracted core
+     - extracted blocks
    * - Pad leakage at 125 C, VDD2 on, pad 0 to 1.32 V
      - at most 10 uA
      - 1.36 uA
      - 5.32 uA (ff)
-     - extracted core
+     - extracted blocks
    * - Largest Vgs or Vgd of the switch, phases and hold array
      - at most 1.65 V
-     - 1.34 V
-     - 1.48 V (ff_hot)
-     - extracted core
+     - 1.30 V
+     - 1.44 V (ff_hot)
+     - extracted blocks
    * - Largest Vgs or Vgd in the bootstrap, against VDD2
-     - at most 1.0 (open)
-     - 1.051
-     - 1.058 (ss_cold)
-     - extracted core
+     - at most 1.0 (open, out of reach)
+     - 1.018
+     - 1.0225 (ss_cold)
+     - extracted blocks
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -240,13 +256,46 @@ resistance.
      -
      - routed logic, OpenROAD
 
-The bootstrap row stays open after three recorded attempts. Every device of
-the switch stays at or below 1.48 V, under the 1.65 V that the SG13G2 Process
-Specification (sections 2.1 and 2.2) allows, so the open row is against VDD2
-and not against the oxide's limit.
+The bootstrap row stays open after four recorded attempts, and is marked out
+of reach with their records. Every device of the switch stays at or below
+1.44 V, under the 1.65 V that the SG13G2 Process Specification (sections 2.1
+and 2.2) allows, so the open row is against VDD2 and not against the oxide's
+limit. What is left is the phases' own overshoot of 10 to 20 mV.
+
+Each drawn block also passes a configuration of its own (DRC, LVS,
+extraction and one row on the block alone, at tt and two extremes), in the
+same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row on the block alone (limit)
+     - tt
+     - Worst (corner)
+   * - clamp
+     - pad peak at 0.3 A, Mp1 driving GC (at most 3.0 V)
+     - 1.70 V
+     - 2.09 V (ss_hot)
+   * - detector
+     - VDD2_E 2 ns after a 2 V pad edge (at most 1.0 V)
+     - 0.39 V
+     - 0.44 V (ff_cold)
+   * - bootswitch
+     - Ron at 0.6 V input (at most 40 ohm)
+     - 17.1 ohm
+     - 22.8 ohm (ss_cold)
+   * - phasegen
+     - early and overlap gaps, switch and array as loads (at least 0.15 ns)
+     - 0.35 and 0.82 ns
+     - 0.23 and 0.53 ns (ff_cold)
+   * - holdarray
+     - fraction of a HOLD step that BOT follows (at least 0.99)
+     - 0.9948
+     - 0.9942 (ss, 125 C, bcs capacitors)
 
 The curves below are drawn by ``make plots`` from the run folders of that
-same run of ``make check``, so they show the extracted core, except the
+same run of ``make check``, so they show the extracted blocks, except the
 model's SFDR, which is the model's own sweep. Each plot names its netlist and
 run in its footnote.
 
@@ -281,13 +330,13 @@ track at five levels from 0.2 to 1.0 V, which gives tau from the step
 responses and the pedestal and droop from the held levels, and ramps it through
 the sampling instant at 11 mV/ns up and down, which places the sampling
 instant. The protection bench gives the clamp's static I-V and the detector's
-timer. tau at 0.6 V runs from 1.46 ns (ff_cold) to 2.02 ns (ss_hot), the
-sampling instant lies 0.13 to 0.25 ns after CLK's fall, and the pedestal is
-1.5 to 2.5 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
+timer. tau at 0.6 V runs from 1.48 ns (ff_cold) to 2.03 ns (ss_hot), the
+sampling instant lies 0.20 to 0.42 ns after CLK's fall, and the pedestal is
+1.3 to 2.1 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
 Sixteen samples of that tone fall on sixteen evenly spaced phases of the sine
 and meet its steepest slope within 11 degrees, at a third of the simulated
 time of the 64-sample record, which keeps CI within its budget. On it the
-model follows the transistors within 0.04 to 0.33 mV (ff_hot).
+model follows the transistors within 0.03 to 0.18 mV (ff_hot).
 
 The model is cheap enough to sweep what CI cannot afford. The plot below is
 the model's SFDR at tt over input frequency (0.8 Vpp) and over amplitude
