@@ -6,13 +6,17 @@ it and saw only the requirements and the plan. They worked concrete cases by
 hand and reported faults that they could show. A second reading of the plan
 added the cases R1 to R5, and building the cell added O1. Before the core was
 drawn, one more reviewer read the plan of the drawn core and of the model and
-found 14 to 18.
+found 14 to 18. The plan beyond the specification was read by one more
+reviewer before the phase generator and the hold array were drawn, and found
+19 to 22.
 
-The clamp, the detector and the bootstrapped switch are now drawn, and every
-run of the whole cell simulates their extracted netlists (capacitance only),
-with the phase generator, the hold array and the control logic as schematics
-with estimated wire loads. Each number in the "Result" column comes from the
-run named in the section Runs, unless the entry says otherwise.
+All five analog blocks are now drawn, and every run of the whole cell
+simulates their extracted netlists (capacitance only), with the control logic
+as its synthesized netlist of standard cells and estimated wire loads on the
+nets between the blocks. Each number in the "Result" column comes from the
+run named in the section Runs, unless the entry says otherwise. Findings 19
+and 22 concern the differential version and the matched clamp, which are not
+built yet.
 
 Findings
 --------
@@ -62,33 +66,37 @@ Findings
      - M_S for at most 40 ohm at mid-range and 11 ohm of change; C_B at
        least 1 pF.
      - switch bench at every corner; sfdr row
-     - M_S 50 um, C_B 2 pF. At ss_cold Ron is 23.4 ohm at 0.6 V and changes by
-       8.9 ohm. SFDR is 69.9 dB at ss_cold and 80.4 dB at tt.
+     - M_S 50 um, C_B 2.05 pF. At ss_cold Ron is 23.4 ohm at 0.6 V and
+       changes by 9.0 ohm. SFDR is 69.7 dB at ss_cold and 79.8 dB at tt.
    * - 5
      - With only about 30 fF from HOLD to ground, M_S's turn-off steps HOLD
        and BOT 0.16 to 0.52 V below VSS2, and Mb refills BOT backwards.
      - serious
      - A common-mode capacitor from HOLD to VSS2.
      - hold_common_mode row (sample.bot_min_v)
-     - C_CM is 3 pF. BOT stays above -48.3 mV (ss_hot), down from -44 mV on
-       the schematic before the switch was drawn, so the margin is now thin.
-       At 1 and 2 pF it went to -71 and -52 mV (hand runs on the schematic).
+     - C_CM is 3 pF. With the switch first drawn BOT fell to -48.3 mV at
+       ss_hot. M_S's gate now discharges from PHI1's fall with 24 fF of charge
+       returned to HOLD, the switch's PAD-to-HOLD coupling is down from 20 to
+       8.4 fF, and the drawn phase generator's early gap is held near the
+       schematic's, so BOT stays above -34.3 mV (ss_hot), at least 15.7 mV
+       inside the row at every corner. At 1 and 2 pF of C_CM it went to -71
+       and -52 mV (hand runs on the schematic).
    * - 6
      - The model had no term for the delay from CLK's fall to Mb opening,
        worth 3 to 4.3 mV on the input's steepest slope.
      - serious
      - The delay is a fitted model parameter.
      - model_agreement row
-     - The fitted sampling instant lies 0.18 ns after CLK's fall at tt,
-       0.25 ns at ss_cold and ss_hot, 0.13 ns at ff_cold and 0.14 ns at
-       ff_hot. The model follows the transistors within 0.04 to 0.33 mV.
+     - The fitted sampling instant lies 0.28 ns after CLK's fall at tt,
+       0.42 ns at ss_cold, 0.41 ns at ss_hot, 0.20 ns at ff_cold and 0.21 ns
+       at ff_hot. The model follows the transistors within 0.03 to 0.18 mV.
    * - 7
      - The SFDR shares added to 0.30 mV against a total of 0.2 mV.
      - minor
      - Shares rebalanced to 0.15 mV in phase and 0.13 mV in quadrature.
      - sfdr_worst stretch row
-     - worst 69.9 dB (ss_cold), so the 66 dB stretch is met with the core
-       extracted
+     - worst 69.7 dB (ss_cold), so the 66 dB stretch is met with every
+       analog block extracted
    * - 8
      - The 0.5 A stretch had no budget; 400 um carries about 0.42 A at the
        allowed voltage at ss_hot.
@@ -105,12 +113,12 @@ Findings
      - The rule is stated for Vgs, Vgd and junctions, with M_S's gate-to-bulk
        voltage and the n-well on the boost node as expected exceptions.
      - switch_vgs, switch_vgd and bootstrap_stress rows
-     - M_S sees at most 1.17 V (ff_cold). Every device of the switch, the
-       phase generator and the hold array stays at or below 1.48 V (ff_hot)
+     - M_S sees at most 1.18 V (ff_cold). Every device of the switch, the
+       phase generator and the hold array stays at or below 1.44 V (ff_hot)
        against the 1.65 V of the device_stress row. Against VDD2 the switch's
-       devices reach 1.048 to 1.058 times VDD2 with the switch drawn (1.019 to
-       1.028 on the schematic), so bootstrap_stress stays open after its three
-       attempts.
+       devices reach 1.018 to 1.023 times VDD2 after a fourth attempt (1.048
+       to 1.058 before it), so bootstrap_stress stays open and is marked out
+       of reach with the records of its four attempts (doc/attempts).
    * - 10
      - A power-up transient started with uic begins with VDD2_E at 0 V, which
        fires Mp1 for a reason that silicon never sees.
@@ -176,7 +184,7 @@ Findings
        which fall on sixteen evenly spaced phases of the sine, at a third of
        the simulated time of the 64-sample record (finding 17).
      - model_agreement row
-     - largest held difference 0.054 mV at tt and 0.33 mV at ff_hot
+     - largest held difference 0.055 mV at tt and 0.18 mV at ff_hot
    * - R5
      - A bootstrap that never starts holds a wrong constant, which counts as
        settled at once.
@@ -217,9 +225,9 @@ Findings
      - Track is a one-pole filter from the source with tau fitted at each
        corner from a bench with the pad's own load.
      - model_agreement row
-     - tau at 0.6 V is 1.46 ns (ff_cold) to 2.02 ns (ss_hot), from 20 mV
+     - tau at 0.6 V is 1.48 ns (ff_cold) to 2.03 ns (ss_hot), from 20 mV
        steps inside track at five levels on the cell with its CDAC. The model
-       follows the transistors within 0.04 to 0.33 mV at every corner.
+       follows the transistors within 0.03 to 0.18 mV at every corner.
    * - 16
      - Without device probes, the clamp's VSS2 return current also carries
        the hold-down resistor's current, up to 80 uA on a pad ramp, so
@@ -267,6 +275,51 @@ Findings
      - At the start of the ramp VDD2_E is 0.598 to 0.600 V and GC at most
        0.15 mV at every corner and mismatch sample. A 5 us wait gave the same
        figures at ss_cold and ff_hot (hand runs).
+   * - 19
+     - Moving the protection into a per-pad subcircuit for the differential
+       version adds a level to the names that the benches probe and shifts the
+       fault patches' context lines, and resizing the phase generator for two
+       loads would change the single-ended edges.
+     - serious
+     - Probe paths and patches move with the parts in the same change; the
+       phase generator stays as drawn and a drawn buffer cell drives the two
+       sides.
+     - every locked row and fault in the landing that adds the per-pad
+       subcircuit
+     - not built yet; the differential version stands in signoff/pending
+       (halo_diff)
+   * - 20
+     - The kit's cap_cmim has PLUS on the top plate and MINUS on the Metal5
+       plate, and netgen does not swap them. The array's schematic wrote C_H
+       as HOLD to BOT, so an array drawn to the plan fails LVS, and one drawn
+       to the schematic puts 5 to 8 fF of Metal5 plate on BOT.
+     - minor
+     - The schematic writes C_H as BOT (PLUS) to HOLD (MINUS) and C_CM as
+       VSS2 to HOLD, so every Metal5 plate is HOLD.
+     - LVS of signoff/holdarray.toml; the array's own row, bot_follow
+     - LVS matches the drawn array. BOT follows a HOLD step by 0.9942 to
+       0.9953 at tt, ss at 125 C with bcs capacitors, and ff at 125 C with wcs
+       capacitors (at least 0.99), with 10 fF of extracted wiring from BOT to
+       VSS2, most of it between BOT's and VSS2's top plates.
+   * - 21
+     - The CI budget did not close on the plan's own figures and left out the
+       second clamp's extracted fingers, and a differential mismatch row at tt
+       could not fail.
+     - minor
+     - Budget restated at about 185 within 190 CPU-minutes; the differential
+       mismatch run moves to a make target at ss_cold.
+     - CI wall and CPU time with each landing
+     - see finding 17 for this landing's CI time; the differential mismatch
+       run is not built yet (halo_diff in signoff/pending)
+   * - 22
+     - In the stress to VDD2, C_E returns to VSS2, which rises 0.8 to 1.1 V,
+       so VDD2_E starts near 1.2 V and Mp1 keeps only 0.1 to 0.2 V over the
+       drive it needs at ss_hot.
+     - note
+     - The stress-to-VDD2 bench prints Mclamp_dd's timer margin, with a row
+       of at least 0 V.
+     - stress_vdd2 and its timer margin row
+     - not built yet; the matched clamp stands in signoff/pending (clamp_dd)
 
 Runs
 ----
