@@ -324,11 +324,11 @@ Findings
 Runs
 ----
 
-Unless an entry names a hand run, the results come from ``.ci/run`` in a
-clean clone of this revision on 2026-12-23, which runs ``signoff run`` on
-signoff/halo.toml (all corners, the clamp, the detector and the switch
-extracted, the phase generator, the hold array and the logic as schematics)
-and on the configurations of the three drawn blocks. The hand runs are ngspice
+Unless an entry names a hand run, the results come from ``make check`` on
+2026-12-23, which runs ``signoff run`` on signoff/halo.toml (all corners, all
+five analog blocks extracted, the logic as its netlist of standard cells) and
+on the configurations of the five drawn blocks, and ``.ci/run`` in a clean
+clone of the same revision gave the same figures. The hand runs are ngspice
 runs of the project's own decks with the one change that the entry names, made
 while the blocks were being built, so a later change of another block can have
 moved them slightly.
@@ -462,7 +462,8 @@ Release
 -------
 
 ``signoff run --release`` was run once on each configuration on 2026-12-23,
-on the revision that added the datasheet. Its last lines were:
+on the revision that added the datasheet, before the phase generator and the
+hold array were drawn. It has not been run since. Its last lines were:
 
 .. list-table::
    :header-rows: 1
