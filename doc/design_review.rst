@@ -132,8 +132,9 @@ Findings
      - note
      - Restated at about 25 minutes on 8 cores.
      - CI wall time
-     - ``.ci/run`` in a clean clone took 17 min 22 s on 8 cores (104
-       CPU-minutes), every configuration and the tests included
+     - ``.ci/run`` in a clean clone took 15 min 35 s on 8 cores (95
+       CPU-minutes), every configuration and the tests included, with all
+       five analog blocks extracted
    * - 12
      - With the pad within a threshold of VDD2, Mp3 is off and VDD2_E is held
        only by leakage balance.
@@ -248,7 +249,7 @@ Findings
      - Budget of about 150 CPU-minutes, the model as one whole-cell record
        and block benches a corner, its fault on the shortest row.
      - CI wall and CPU time with each landing
-     - ``.ci/run`` in a clean clone took 17 min 22 s on 8 cores and 104
+     - ``.ci/run`` in a clean clone took 15 min 35 s on 8 cores and 95
        CPU-minutes with the model bench at five corners, the logic, the flow
        and four planted faults. The model's fault is caught on the
        track-and-hold bench, about a minute a corner.

@@ -31,7 +31,7 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
 The figures come from one run of `make check` (2026-12-23), which runs
 `signoff run` on every configuration in signoff/ over the five corners (tt
 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and 125 C), and
-`.ci/run` in a clean clone of revision CI_REVISION gave the same figures. All five
+`.ci/run` in a clean clone of revision 6d83833 gave the same figures. All five
 analog blocks (the clamp, the detector, the bootstrapped switch, the phase
 generator and the hold array) are drawn, and every whole-cell row simulates
 their extracted netlists (capacitance only). The control logic is simulated as
@@ -83,7 +83,7 @@ strap one strip short (the clamp's LVS), Mb driven by PHI1 in place of PHI1E
 (the fitted sampling instant), and VALID one sample early (logic bench).
 
 That run of `.ci/run`, every configuration and the 158 tests included, took
-CI_WALL on 8 cores and CI_CPU CPU-minutes, within the budget of about 190
+15 min 35 s on 8 cores and 95 CPU-minutes, within the budget of about 190
 CPU-minutes that lets CI finish on a 2-core machine too (not run on one).
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
