@@ -2,7 +2,7 @@
 .subckt bootswitch PAD HOLD PHI1 PHI1B VDD2 VSS2
 
 * sampling switch
-XMs PAD gate HOLD VSS2 sg13_lv_nmos w=50u l=0.13u ng=10  $ Ron 22 ohm at 0.6 V and 8 ohm change over the input at ss_cold
+XMs PAD gate HOLD VSS2 sg13_lv_nmos w=50u l=0.13u ng=10  $ Ron 23 ohm at 0.6 V and 9 ohm change over the input at ss_cold
 
 * boost capacitor, 2.05 pF
 XCb1 boost cbot cap_cmim w=18.5u l=18.5u  $ four 0.51 pF units give a boost ratio near 0.89 with the 4 um Mchg
