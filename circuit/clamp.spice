@@ -4,7 +4,9 @@
 * clamp device
 * The source is a port of its own, so the top level can read Mclamp's current in
 * its return resistor. The bulk is the VSS2 ring of substrate ties.
-XMclamp PAD gc CLAMP_SOURCE VSS2 sg13_lv_nmos w=400u l=0.13u ng=50  $ 0.3 A by channel conduction below 2.4 V at ss_hot, 8 um fingers
+* The kit's model leaks less per um in narrow fingers, and more, not less, in longer
+* channels, so the width is kept and the fingers halved for the second clamp's leakage.
+XMclamp PAD gc CLAMP_SOURCE VSS2 sg13_lv_nmos w=400u l=0.13u ng=100  $ 0.3 A below 2.4 V at ss_hot; 4 um fingers leak 9.7 nA/um at ff_hot against 12.3 at 8 um
 
 * trigger inverter
 XMp1 gc VDD2_E PAD PAD sg13_lv_pmos w=28u l=0.13u ng=4  $ GC follows the pad within 80 ps under stress at ss_hot

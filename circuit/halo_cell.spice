@@ -10,6 +10,7 @@
 
 * protection
 Xclamp pad_clamp vdd2_e clamp_source VSS2 clamp
+Xclamp_dd pad_clamp_dd vdd2_e clamp_dd_source VSS2 clamp
 Xdetector PAD VDD2 vdd2_e VSS2 detector
 
 * sampling path
@@ -26,6 +27,8 @@ Xhold HOLD BOT phi1e VSS2 holdarray
 * current in it.
 Rwire_pad PAD pad_clamp 0.466 tc1=3.5e-3  $ 0.45 route, 0.0164 TopMetal1 plate and drain strips
 Rwire_source clamp_source VSS2 0.228 tc1=3.5e-3  $ 0.22 route, 0.0081 source strips and TopMetal1 plate
+Rwire_pad_dd PAD pad_clamp_dd 0.466 tc1=3.5e-3
+Rwire_source_dd clamp_dd_source VDD2 0.228 tc1=3.5e-3
 
 * top-level wiring
 Cwire_pad PAD VSS2 60f
