@@ -25,62 +25,70 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # block outline
-set left -14.2
-set right 14.2
-set bottom -6.2
-set top 16.5
+# Mclamp is one row of nf fingers of w um. Its strips sit at 0.51 um pitch from
+# x = x0, drains on the even ones, and reach h - 0.135 um either side of y = 0.
+set w 4
+set nf 100
+set h [expr {$w / 2.0}]
+set x0 [expr {-$nf / 2.0 * 0.51}]
+set xb [expr {0.15 - $x0}]
+set left [expr {$x0 - 1.45}]
+set right [expr {1.45 - $x0}]
+set bottom [expr {-$h - 2.2}]
+set top [expr {$h + 12.5}]
+# top of the gate bus's vias, where the wires from the trigger land
+set gb [expr {$h + 1.5}]
 
 # devices
-# Mclamp's strips sit at 0.51 um pitch from x = -12.75, drains on the even ones.
-place sg13_lv_nmos mclamp 0 0 w 8 l 0.13 nf 50 guard 1 viagate 100 conn_gates 1
-set mp1_y 11.3
+place sg13_lv_nmos mclamp 0 0 w $w l 0.13 nf $nf guard 1 viagate 100 conn_gates 1
+set mp1_y [expr {$h + 7.3}]
 place sg13_lv_pmos mp1 0 $mp1_y w 7 l 0.13 nf 4 guard 1 viagate 100 conn_gates 1
 set mn1_x 4.0
-set mn1_y 8.6
+set mn1_y [expr {$h + 4.6}]
 place sg13_lv_nmos mn1 $mn1_x $mn1_y w 1 l 0.13 nf 1 guard 1 viagate 100 conn_gates 1
 set rgc_x 6.6
-set rgc_y 9.0
+set rgc_y [expr {$h + 5.0}]
 place rppd rgc $rgc_x $rgc_y w 0.5 l 1.7 bar 0
 
 # clamp drains and sources
 # PAD takes the upper half of every drain strip and CLAMP_SOURCE the lower half of
-# every source strip, so each bus reaches all 50 fingers over a short vertical run.
-rect metal3 -12.9 0.35 12.9 3.865
-rect metal3 -12.9 $bottom 12.9 -0.35
-for {set k 0} {$k <= 50} {incr k} {
-    set x [expr {-12.75 + 0.51 * $k}]
+# every source strip, so each bus reaches all 100 fingers over a short vertical run.
+rect metal3 [expr {-$xb}] 0.35 $xb [expr {$h - 0.135}]
+rect metal3 [expr {-$xb}] $bottom $xb -0.35
+for {set k 0} {$k <= $nf} {incr k} {
+    set x [expr {$x0 + 0.51 * $k}]
     if {$k % 2 == 0} {
-        rect via2 [expr {$x - 0.1}] 0.45 [expr {$x + 0.1}] 3.765
+        rect via2 [expr {$x - 0.1}] 0.45 [expr {$x + 0.1}] [expr {$h - 0.235}]
     } else {
-        rect via2 [expr {$x - 0.1}] -3.765 [expr {$x + 0.1}] -0.45
+        rect via2 [expr {$x - 0.1}] [expr {0.235 - $h}] [expr {$x + 0.1}] -0.45
     }
 }
 
 # pad bus
-rect metal4 -12.9 0.35 12.9 $top
-rect metal5 -12.9 0.35 12.9 $top
-rect metal6 -12.9 0.82 12.9 $top
-rect via3 -12.8 0.45 12.8 3.765
-rect via4 -12.8 0.45 12.8 [expr {$top - 0.1}]
-rect via5 -12.45 1.25 12.45 [expr {$top - 0.45}]
+rect metal4 [expr {-$xb}] 0.35 $xb $top
+rect metal5 [expr {-$xb}] 0.35 $xb $top
+rect metal6 [expr {-$xb}] 0.82 $xb $top
+rect via3 [expr {0.1 - $xb}] 0.45 [expr {$xb - 0.1}] [expr {$h - 0.235}]
+rect via4 [expr {0.1 - $xb}] 0.45 [expr {$xb - 0.1}] [expr {$top - 0.1}]
+rect via5 [expr {0.45 - $xb}] 1.25 [expr {$xb - 0.45}] [expr {$top - 0.45}]
 
 # source bus
-rect metal4 -12.9 $bottom 12.9 -0.35
-rect metal5 -12.9 $bottom 12.9 -0.35
-rect metal6 -12.9 $bottom 12.9 -0.82
-rect via3 -12.8 [expr {$bottom + 0.1}] 12.8 -0.45
-rect via4 -12.8 [expr {$bottom + 0.1}] 12.8 -0.45
-rect via5 -12.45 [expr {$bottom + 0.45}] 12.45 -1.25
+rect metal4 [expr {-$xb}] $bottom $xb -0.35
+rect metal5 [expr {-$xb}] $bottom $xb -0.35
+rect metal6 [expr {-$xb}] $bottom $xb -0.82
+rect via3 [expr {0.1 - $xb}] [expr {$bottom + 0.1}] [expr {$xb - 0.1}] -0.45
+rect via4 [expr {0.1 - $xb}] [expr {$bottom + 0.1}] [expr {$xb - 0.1}] -0.45
+rect via5 [expr {0.45 - $xb}] [expr {$bottom + 0.45}] [expr {$xb - 0.45}] -1.25
 
 # gate bus
 # The generator's bars above and below the fingers are widened and closed into a
 # ring outside the guard ring. Mp1 feeds it at the middle of the upper side.
-rect metal2 $left 4.12 $right 5.6
-rect metal2 $left -5.6 $right -4.12
-rect metal2 $left -5.6 [expr {$left + 0.6}] 5.6
-rect metal2 [expr {$right - 0.6}] -5.6 $right 5.6
-rect metal3 -12.75 4.3 12.75 5.6
-rect via2 -12.65 4.4 12.65 5.5
+rect metal2 $left [expr {$h + 0.12}] $right [expr {$h + 1.6}]
+rect metal2 $left [expr {-$h - 1.6}] $right [expr {-$h - 0.12}]
+rect metal2 $left [expr {-$h - 1.6}] [expr {$left + 0.6}] [expr {$h + 1.6}]
+rect metal2 [expr {$right - 0.6}] [expr {-$h - 1.6}] $right [expr {$h + 1.6}]
+rect metal3 $x0 [expr {$h + 0.3}] [expr {-$x0}] [expr {$h + 1.6}]
+rect via2 [expr {$x0 + 0.1}] [expr {$h + 0.4}] [expr {-$x0 - 0.1}] $gb
 
 # trigger PMOS
 # Sources and the n-well ring go up to the pad bus, drains down to the gate bus.
@@ -92,9 +100,9 @@ foreach x {-0.51 0.51} {
     rect via3 [expr {$x - 0.1}] [expr {$mp1_y - 3.265}] [expr {$x + 0.1}] [expr {$mp1_y + 3.265}]
 }
 foreach x {-1.02 0 1.02} {
-    rect metal3 [expr {$x - 0.14}] 5.5 [expr {$x + 0.14}] $mp1_y
+    rect metal3 [expr {$x - 0.14}] $gb [expr {$x + 0.14}] $mp1_y
 }
-rect metal3 -1.16 5.5 1.16 [expr {$mp1_y - 3.7}]
+rect metal3 -1.16 $gb 1.16 [expr {$mp1_y - 3.7}]
 # The ring is widened outwards on its left side only, where the wide-metal spacing
 # to the fingers still holds.
 rect metal1 -2.4 [expr {$mp1_y - 4.17}] -1.45 [expr {$mp1_y + 4.17}]
@@ -108,14 +116,14 @@ rect via3 -2.3 [expr {$mp1_y - 4.0}] -1.7 [expr {$mp1_y + 4.0}]
 rect metal1 [expr {$mn1_x + 0.125}] [expr {$mn1_y - 0.43}] [expr {$mn1_x + 0.845}] [expr {$mn1_y + 0.43}]
 rect metal2 [expr {$mn1_x - 0.255}] [expr {$mn1_y - 0.95}] [expr {$mn1_x + 0.255}] [expr {$mn1_y - 0.62}]
 rect via2 [expr {$mn1_x - 0.355}] [expr {$mn1_y - 0.3}] [expr {$mn1_x - 0.155}] [expr {$mn1_y + 0.3}]
-rect metal3 [expr {$mn1_x - 0.4}] 5.5 [expr {$mn1_x - 0.11}] [expr {$mn1_y + 0.365}]
+rect metal3 [expr {$mn1_x - 0.4}] $gb [expr {$mn1_x - 0.11}] [expr {$mn1_y + 0.365}]
 
 # hold-down resistor
 rect metal1 [expr {$rgc_x - 0.23}] [expr {$rgc_y + 0.945}] [expr {$rgc_x + 0.23}] [expr {$rgc_y + 1.92}]
 rect metal2 [expr {$rgc_x - 0.2}] [expr {$rgc_y + 0.905}] [expr {$rgc_x + 0.2}] [expr {$rgc_y + 1.32}]
 rect metal2 [expr {$rgc_x - 0.2}] [expr {$rgc_y - 1.32}] [expr {$rgc_x + 0.2}] [expr {$rgc_y - 0.905}]
 rect via2 [expr {$rgc_x - 0.1}] [expr {$rgc_y - 1.19}] [expr {$rgc_x + 0.1}] [expr {$rgc_y - 0.99}]
-rect metal3 [expr {$rgc_x - 0.15}] 5.5 [expr {$rgc_x + 0.15}] [expr {$rgc_y - 0.905}]
+rect metal3 [expr {$rgc_x - 0.15}] $gb [expr {$rgc_x + 0.15}] [expr {$rgc_y - 0.905}]
 
 # trigger input
 rect metal2 1.0 [expr {$mp1_y + 3.62}] $right [expr {$mp1_y + 3.82}]
@@ -125,17 +133,17 @@ rect metal2 [expr {$mn1_x - 0.15}] [expr {$mn1_y + 0.62}] [expr {$mn1_x + 0.15}]
 # Mn1's and the resistor's rings reach the clamp's ring at its right side. The strap
 # keeps 0.23 um off the ring's upper side, which must stay narrow because its inner
 # edge runs 0.185 um from the gate bar.
-rect metal1 [expr {$mn1_x - 0.845}] 4.9 [expr {$mn1_x + 0.845}] [expr {$mn1_y - 1.01}]
-rect metal1 [expr {$rgc_x - 0.89}] 4.9 [expr {$rgc_x + 0.89}] [expr {$rgc_y - 1.76}]
-rect metal1 [expr {$mn1_x - 0.845}] 4.9 $right 6.0
-rect metal1 13.18 -4.67 $right 6.0
+rect metal1 [expr {$mn1_x - 0.845}] [expr {$h + 0.9}] [expr {$mn1_x + 0.845}] [expr {$mn1_y - 1.01}]
+rect metal1 [expr {$rgc_x - 0.89}] [expr {$h + 0.9}] [expr {$rgc_x + 0.89}] [expr {$rgc_y - 1.76}]
+rect metal1 [expr {$mn1_x - 0.845}] [expr {$h + 0.9}] $right [expr {$h + 2.0}]
+rect metal1 [expr {0.43 - $x0}] [expr {-$h - 0.67}] $right [expr {$h + 2.0}]
 
 # ports and probed nets
-pin PAD metal6 -12.9 [expr {$top - 2.0}] 12.9 $top
+pin PAD metal6 [expr {-$xb}] [expr {$top - 2.0}] $xb $top
 pin VDD2_E metal2 [expr {$right - 0.6}] [expr {$mp1_y + 3.62}] $right [expr {$mp1_y + 3.82}]
-pin CLAMP_SOURCE metal6 -12.9 $bottom 12.9 [expr {$bottom + 2.0}]
-pin VSS2 metal1 [expr {$right - 0.6}] -4.67 $right 6.0
-box values 0 4.4um 1um 5.5um
+pin CLAMP_SOURCE metal6 [expr {-$xb}] $bottom $xb [expr {$bottom + 2.0}]
+pin VSS2 metal1 [expr {$right - 0.6}] [expr {-$h - 0.67}] $right [expr {$h + 2.0}]
+box values 0 [format %.3fum [expr {$h + 0.4}]] 1um [format %.3fum $gb]
 label gc c metal3
 
 # resistor marker
