@@ -24,14 +24,15 @@ Rreset reset_source RST_N 50
 
 .control
 set num_threads=1
-save v(xdut.xclamp.gc) @r.xdut.rwire_source[i]
+save v(xdut.xclamp.gc) @r.xdut.rwire_source[i] @r.xdut.rwire_source_dd[i]
 
 * ramp from a discharged part
 tran 1n $&stop_time uic
 
-* peak clamp current, found by the post script
+* peak clamp currents, found by the post script
 let clamp_peak_ua = 1e6*@r.xdut.rwire_source[i]
-write peak.raw clamp_peak_ua
+let clamp_dd_peak_ua = 1e6*abs(@r.xdut.rwire_source_dd[i])
+write peak.raw clamp_peak_ua clamp_dd_peak_ua
 
 * clamp gate
 let gc_max = -1

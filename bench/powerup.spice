@@ -28,7 +28,7 @@ Rreset reset_source RST_N 50
 
 .control
 set num_threads=1
-save v(xdut.vdd2_e) v(xdut.xclamp.gc) @r.xdut.rwire_source[i]
+save v(xdut.vdd2_e) v(xdut.xclamp.gc) @r.xdut.rwire_source[i] @r.xdut.rwire_source_dd[i]
 
 * The part starts empty with the pad at 0.6 V and VDD2 at 0 V. The pad's first
 * edge fires the clamp briefly, so the run waits until VDD2_E has followed the
@@ -47,9 +47,11 @@ if gc_start > -1
   echo "gc_start_v = $&gc_start"
 end
 
-* peak clamp current from the start of the ramp, found by the post script
+* peak clamp currents from the start of the ramp, found by the post script
+* Mclamp_dd's current reverses once VDD2 passes the pad, so its size is taken.
 let ramp_window = time ge ramp_start
 let clamp_peak_ua = 1e6*@r.xdut.rwire_source[i]*ramp_window
-write peak.raw clamp_peak_ua
+let clamp_dd_peak_ua = 1e6*abs(@r.xdut.rwire_source_dd[i])*ramp_window
+write peak.raw clamp_peak_ua clamp_dd_peak_ua
 .endc
 .end

@@ -33,14 +33,16 @@ Rstress stress_source PAD 50
 
 .control
 set num_threads=1
-save v(PAD) v(xdut.xclamp.gc) v(xdut.vdd2_e) v(xreference.gc) i(vreference_drain)
+save v(PAD) v(VDD2) v(xdut.xclamp.gc) v(xdut.vdd2_e) v(xreference.gc) i(vreference_drain)
 
 * Every node starts at 0 V, as on a discharged part.
 tran 2p 4n uic
 
-* pad peak, found by the post script
+* pad and VDD2 peaks, found by the post script
+* Mclamp_dd fires too and charges VDD2, which every device on VDD2 then sees.
 let pad_peak_v = v(PAD)
-write peak.raw pad_peak_v
+let vdd2_peak_v = v(VDD2)
+write peak.raw pad_peak_v vdd2_peak_v
 
 * clamp gate
 * GC is judged from 0.2 ns after the pulse starts to the end of its flat top.
@@ -59,6 +61,18 @@ if gc_low > 0
     let margin = gc_low - gate_needed
     echo "gate_needed_v = $&gate_needed"
     echo "gc_margin_v = $&margin"
+  end
+end
+
+* clamp gate once the pad has settled
+* VDD2_E rises with VDD2 through Mp3's source junction; this shows what is
+* left of Mp1's drive late in the pulse.
+let gc_late = -1
+meas tran gc_late min v(xdut.xclamp.gc) from=0.6n to=2.3n
+if gc_late > 0
+  if gate_needed > 0
+    let late_margin = gc_late - gate_needed
+    echo "gc_late_margin_v = $&late_margin"
   end
 end
 .endc
