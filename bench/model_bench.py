@@ -133,6 +133,7 @@ def fit_corner(run_dir, vdd):
     fit = {"vdd2_v": vdd}
     fit.update(model_fit.track_hold(model_fit.load_track_hold(run_dir / "track_hold.raw")))
     fit.update(model_fit.clamp_iv(model_fit.load_clamp_iv(run_dir / "clamp_iv.raw")))
+    fit.update(model_fit.clamp_iv(model_fit.load_clamp_iv(run_dir / "clamp_dd_iv.raw"), suffix="_dd"))
     fit.update(model_fit.detector(model_fit.load_detector(run_dir / "detector.raw")))
     return fit
 

@@ -154,8 +154,12 @@ def ramp_delay(time, source, held, fall, next_rise, tau_ns, pedestal_mv, droop_m
     return source_instant + quadratic(tau_ns, sampled) * 1e-9 - fall
 
 
-def clamp_iv(vectors):
-    """Pad voltage of the fired clamp at the model's table currents, and the trigger level."""
+def clamp_iv(vectors, suffix=""):
+    """Pad voltage of the fired clamp at the model's table currents, and the trigger level.
+
+    The suffix names the clamp in the parameters: "" gives clamp_v and
+    trigger_v, "_dd" the pad-to-VDD2 clamp's clamp_dd_v and trigger_dd_v.
+    """
     current = vectors["current"]
     voltage = vectors["clamp_v"]
     if np.any(np.diff(current) <= 0):
@@ -165,7 +169,8 @@ def clamp_iv(vectors):
     table = [float(np.interp(point, current, voltage)) for point in CLAMP_CURRENTS_A]
     if np.any(np.diff(table) <= 0):
         raise MeasurementError("the clamp's pad voltage does not rise with current")
-    return {"clamp_v": table, "trigger_v": float(np.interp(TRIGGER_CURRENT_A, current, voltage))}
+    return {f"clamp{suffix}_v": table,
+            f"trigger{suffix}_v": float(np.interp(TRIGGER_CURRENT_A, current, voltage))}
 
 
 def detector(vectors):

@@ -9,6 +9,15 @@ Rwire_source clamp_source 0 0.228 tc1=3.5e-3
 Vtrigger vdd2_e_low 0 0
 Ipad 0 PAD 0
 
+* pad-to-VDD2 clamp with its stress-path metal, trigger input and bulk at 0 V,
+* source returned to the VDD2 rail held at 0 V
+Xclamp_dd pad_clamp_dd vdd2_e_low_dd clamp_dd_source 0 clamp
+Rwire_pad_dd PAD_DD pad_clamp_dd 0.466 tc1=3.5e-3
+Rwire_source_dd clamp_dd_source vdd2_return 0.228 tc1=3.5e-3
+Vtrigger_dd vdd2_e_low_dd 0 0
+Vreturn vdd2_return 0 0
+Ipad_dd 0 PAD_DD 0
+
 * detector with VDD2 floating and discharged, pad stepped to 2 V from 50 ohm
 Xdetector detector_pad VDD2 VDD2_E 0 detector
 Cvdd2 VDD2 0 10p
@@ -23,6 +32,11 @@ set num_threads=1
 dc Ipad 0 0.5 0.5m
 let clamp_v = v(PAD)
 write clamp_iv.raw clamp_v
+
+* static I-V of the pad-to-VDD2 clamp, pad against the VDD2 rail
+dc Ipad_dd 0 0.5 0.5m
+let clamp_v = v(PAD_DD) - v(vdd2_return)
+write clamp_dd_iv.raw clamp_v
 
 * timer, every node from 0 V
 tran 2p 2.5n uic

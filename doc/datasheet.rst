@@ -317,9 +317,10 @@ the voltage less 0.6 V and each curve a quadratic in x:
   dv/dt = (v_source - v) / tau(v);
 - the sample is v at CLK's fall (gated by SAMPLE_EN) plus a fitted delay;
 - in hold, held = v_s + pedestal(v_s) + droop(v_s) (t - t_s);
-- under a stress current the pad sits on the clamp's static I-V, but never
-  below VDD2_E plus the trigger level (the pad voltage at which the clamp
-  carries 10 mA);
+- under a stress current the pad sits on the static I-V of the clamp to the
+  stress's return rail (the pad-to-VSS2 clamp against VSS2, or the pad-to-VDD2
+  clamp against VDD2, which is at 0 V unless powered), but never below VDD2_E
+  plus that clamp's trigger level (the pad voltage at which it carries 10 mA);
 - VDD2_E is VDD2 when it is powered, and otherwise follows the pad through one
   pole, the detector's timer.
 
@@ -329,7 +330,7 @@ own. The track-and-hold bench of the cell steps the source by 20 mV inside
 track at five levels from 0.2 to 1.0 V, which gives tau from the step
 responses and the pedestal and droop from the held levels, and ramps it through
 the sampling instant at 11 mV/ns up and down, which places the sampling
-instant. The protection bench gives the clamp's static I-V and the detector's
+instant. The protection bench gives each clamp's static I-V and the detector's
 timer. tau at 0.6 V runs from 1.48 ns (ff_cold) to 2.03 ns (ss_hot), the
 sampling instant lies 0.20 to 0.42 ns after CLK's fall, and the pedestal is
 1.3 to 2.1 mV. The record is 16 samples at 7/16 fs after eight discarded ones.

@@ -8,27 +8,35 @@ package halo_model_pkg;
     VDD2_DOWN     = 2'd2
   } vdd2_state_t;
 
+  // rail that a pad stress returns to
+  typedef enum logic {
+    RETURN_VSS2 = 1'b0,
+    RETURN_VDD2 = 1'b1
+  } return_rail_t;
+
 endpackage
 
 // Real-number model of the halo-sampler cell. In track the held difference
 // V(HOLD) - V(BOT) follows the source through one pole whose time constant
 // depends on the input. The sample is taken a fitted delay after the falling
 // edge of CLK gated by SAMPLE_EN, and in hold it carries a pedestal and a
-// droop, both functions of the held value. The clamp holds the pad on its I-V
-// once the pad outruns VDD2_E by the trigger threshold, and VDD2_E follows the
-// three VDD2 states.
+// droop, both functions of the held value. Under a stress the pad sits on the
+// I-V of the clamp to the stress's return rail (the pad-to-VSS2 clamp against
+// VSS2, the pad-to-VDD2 clamp against VDD2), never below VDD2_E plus that
+// clamp's trigger level, and VDD2_E follows the three VDD2 states.
 module halo_model
   import halo_model_pkg::*;
 (
-    input  real         v_source,
-    input  real         i_pad,
-    input  logic        clk,
-    input  logic        sample_en,
-    input  vdd2_state_t vdd2_state,
-    output real         held,
-    output real         v_pad,
-    output real         vdd2_e,
-    output logic        clamp_on
+    input  real          v_source,
+    input  real          i_pad,
+    input  logic         clk,
+    input  logic         sample_en,
+    input  vdd2_state_t  vdd2_state,
+    output real          held,
+    output real          v_pad,
+    output real          vdd2_e,
+    output logic         clamp_on,
+    input  return_rail_t return_rail
 );
 
   localparam real MidScale = 0.6;
@@ -45,6 +53,8 @@ module halo_model
   real clamp_v[ClampPoints] = '{0.638, 0.733, 0.932, 1.119, 1.450, 1.767, 2.083, 2.404};
   real detector_tau_ns = 9.17;
   real trigger_v = 0.733;
+  real clamp_dd_v[ClampPoints] = '{0.638, 0.733, 0.932, 1.119, 1.450, 1.767, 2.083, 2.404};
+  real trigger_dd_v = 0.733;
 
   task automatic read_fit(input string name, inout real value);
     string format;
@@ -57,12 +67,16 @@ module halo_model
     read_fit("delay_ns", delay_ns);
     read_fit("detector_tau_ns", detector_tau_ns);
     read_fit("trigger_v", trigger_v);
+    read_fit("trigger_dd_v", trigger_dd_v);
     for (int k = 0; k < 3; k++) begin
       read_fit($sformatf("tau_ns_%0d", k), tau_ns[k]);
       read_fit($sformatf("pedestal_mv_%0d", k), pedestal_mv[k]);
       read_fit($sformatf("droop_mv_per_ns_%0d", k), droop_mv_per_ns[k]);
     end
-    for (int k = 0; k < ClampPoints; k++) read_fit($sformatf("clamp_v_%0d", k), clamp_v[k]);
+    for (int k = 0; k < ClampPoints; k++) begin
+      read_fit($sformatf("clamp_v_%0d", k), clamp_v[k]);
+      read_fit($sformatf("clamp_dd_v_%0d", k), clamp_dd_v[k]);
+    end
   end
 
   // fitted curves, quadratic about mid-scale
@@ -84,12 +98,15 @@ module halo_model
     return 1e-3 * (droop_mv_per_ns[0] + droop_mv_per_ns[1] * x + droop_mv_per_ns[2] * x * x);
   endfunction
 
-  function automatic real clamp_voltage(input real current);
+  // pad voltage of the rail's clamp against that rail
+  function automatic real clamp_voltage(input return_rail_t rail, input real current);
     int k;
+    real low, high;
     k = 0;
     while (k < ClampPoints - 2 && current > clamp_a[k+1]) k++;
-    return clamp_v[k] + (clamp_v[k+1] - clamp_v[k]) * (current - clamp_a[k])
-                        / (clamp_a[k+1] - clamp_a[k]);
+    low = rail == RETURN_VDD2 ? clamp_dd_v[k] : clamp_v[k];
+    high = rail == RETURN_VDD2 ? clamp_dd_v[k+1] : clamp_v[k+1];
+    return low + (high - low) * (current - clamp_a[k]) / (clamp_a[k+1] - clamp_a[k]);
   endfunction
 
   // track and hold
@@ -142,17 +159,23 @@ module halo_model
   end
 
   // VDD2 state and clamp
+  // A stress to VDD2 finds it at vdd2_v when powered and at 0 V otherwise: held
+  // at 0 V when down, and taken as discharged when floating.
   real stress_pad_v;
+  real return_v;
+  real rail_trigger_v;
 
   always @(vdd2_state, vdd2_v) if (vdd2_state == VDD2_POWERED) vdd2_e = vdd2_v;
 
   initial vdd2_e = 0.0;
 
   always #10 begin
-    stress_pad_v = i_pad > 0 ? clamp_voltage(i_pad) : v_source;
-    if (i_pad > 0 && stress_pad_v < vdd2_e + trigger_v) stress_pad_v = vdd2_e + trigger_v;
+    return_v = return_rail == RETURN_VDD2 && vdd2_state == VDD2_POWERED ? vdd2_v : 0.0;
+    rail_trigger_v = return_rail == RETURN_VDD2 ? trigger_dd_v : trigger_v;
+    stress_pad_v = i_pad > 0 ? return_v + clamp_voltage(return_rail, i_pad) : v_source;
+    if (i_pad > 0 && stress_pad_v < vdd2_e + rail_trigger_v) stress_pad_v = vdd2_e + rail_trigger_v;
     v_pad = stress_pad_v;
-    clamp_on = i_pad > 0 || v_pad - vdd2_e > trigger_v;
+    clamp_on = i_pad > 0 || v_pad - vdd2_e > rail_trigger_v;
     if (vdd2_state == VDD2_POWERED) vdd2_e = vdd2_v;
     else vdd2_e = vdd2_e + (v_pad - vdd2_e) * (1.0 - $exp(-0.01 / detector_tau_ns));
   end

@@ -22,6 +22,7 @@ module record_tb;
   logic rst_n;
   logic sample_en, valid, clamp_on;
   vdd2_state_t vdd2_state = VDD2_POWERED;
+  return_rail_t return_rail = RETURN_VSS2;
 
   halo_ctrl ctrl (
       .clk,
@@ -39,7 +40,8 @@ module record_tb;
       .held,
       .v_pad,
       .vdd2_e,
-      .clamp_on
+      .clamp_on,
+      .return_rail
   );
 
   initial begin

@@ -191,23 +191,52 @@ def test_sweep_reads_the_printed_fit(tmp_path):
         model_sweep.read_fit(tmp_path / "none.log")
 
 
-def test_model_clamp_in_each_vdd2_state(tmp_path):
-    """Under 0.3 A the pad sits on the clamp's I-V, or a trigger level above a powered VDD2."""
+CLAMP_V = [0.5, 0.6, 0.8, 1.0, 1.3, 1.6, 1.9, 2.2]
+CLAMP_DD_V = [0.55, 0.7, 0.9, 1.15, 1.5, 1.85, 2.2, 2.5]
+
+
+def protection_readings(tmp_path):
+    """Pad, VDD2_E and clamp_on of the protection bench, by case and instant."""
     root = BENCH.parent
     image = tmp_path / "protection.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(root / "model" / "halo_model.sv"),
                     str(root / "tests" / "cases" / "model" / "protection_tb.sv")], check=True)
-    clamp_v = [0.5, 0.6, 0.8, 1.0, 1.3, 1.6, 1.9, 2.2]
-    arguments = [f"+clamp_v_{index}={value}" for index, value in enumerate(clamp_v)]
-    output = subprocess.run(["vvp", "-n", str(image), "+vdd2_v=1.2", "+trigger_v=0.7", *arguments],
-                            capture_output=True, text=True, check=True).stdout
+    arguments = [f"+clamp_v_{index}={value}" for index, value in enumerate(CLAMP_V)]
+    arguments += [f"+clamp_dd_v_{index}={value}" for index, value in enumerate(CLAMP_DD_V)]
+    output = subprocess.run(["vvp", "-n", str(image), "+vdd2_v=1.2", "+trigger_v=0.7", "+trigger_dd_v=0.75",
+                             *arguments], capture_output=True, text=True, check=True).stdout
     readings = {}
     for line in output.splitlines():
         words = line.split()
         if len(words) == 5:
             readings[(words[0], words[1])] = (float(words[2]), float(words[3]), int(words[4]))
+    return readings
+
+
+def test_model_clamp_in_each_vdd2_state(tmp_path):
+    """Under 0.3 A the pad sits on the clamp's I-V, or a trigger level above a powered VDD2."""
+    readings = protection_readings(tmp_path)
     assert readings[("powered", "idle")] == (0.6, 1.2, 0)
     assert readings[("powered", "early")][0] == pytest.approx(1.9)
     assert readings[("floating", "early")][0] == pytest.approx(1.6)
     assert readings[("floating", "early")][2] == 1
     assert readings[("floating", "late")][1] > readings[("floating", "early")][1]
+
+
+def test_model_clamp_to_each_return_rail(tmp_path):
+    """Under 0.3 A to VSS2 the pad sits on clamp_v's table, to VDD2 on clamp_dd_v's above VDD2."""
+    readings = protection_readings(tmp_path)
+    for instant in ("early", "late"):
+        assert readings[("down_to_vss2", instant)][0] == pytest.approx(CLAMP_V[5])
+        assert readings[("down_to_vdd2", instant)][0] == pytest.approx(CLAMP_DD_V[5])
+        assert readings[("down_to_vdd2", instant)][2] == 1
+    assert readings[("powered_to_vdd2", "early")][0] == pytest.approx(1.2 + CLAMP_DD_V[5])
+
+
+def test_clamp_dd_iv_table():
+    current = np.linspace(0, 0.5, 501)
+    fit = model_fit.clamp_iv({"current": current, "clamp_v": 0.6 + 3.0 * current}, suffix="_dd")
+    assert set(fit) == {"clamp_dd_v", "trigger_dd_v"}
+    assert fit["clamp_dd_v"][5] == pytest.approx(0.6 + 3.0 * 0.3)
+    assert fit["trigger_dd_v"] == pytest.approx(0.63)
+    assert model_fit.plusargs(fit)[:2] == ["+clamp_dd_v_0=0.603", "+clamp_dd_v_1=0.63"]
