@@ -4,16 +4,16 @@ Clamp I-V and detector timer for the real-number model
 
 * clamp with its stress-path metal, trigger input at 0 V
 Xclamp pad_clamp vdd2_e_low clamp_source 0 clamp
-Rwire_pad PAD pad_clamp 0.466 tc1=3.5e-3
-Rwire_source clamp_source 0 0.228 tc1=3.5e-3
+Rwire_pad PAD pad_clamp 0.457 tc1=3.5e-3
+Rwire_source clamp_source 0 0.222 tc1=3.5e-3
 Vtrigger vdd2_e_low 0 0
 Ipad 0 PAD 0
 
 * pad-to-VDD2 clamp with its stress-path metal, trigger input and bulk at 0 V,
 * source returned to the VDD2 rail held at 0 V
 Xclamp_dd pad_clamp_dd vdd2_e_low_dd clamp_dd_source 0 clamp
-Rwire_pad_dd PAD_DD pad_clamp_dd 0.466 tc1=3.5e-3
-Rwire_source_dd clamp_dd_source vdd2_return 0.228 tc1=3.5e-3
+Rwire_pad_dd PAD_DD pad_clamp_dd 0.457 tc1=3.5e-3
+Rwire_source_dd clamp_dd_source vdd2_return 0.222 tc1=3.5e-3
 Vtrigger_dd vdd2_e_low_dd 0 0
 Vreturn vdd2_return 0 0
 Ipad_dd 0 PAD_DD 0
