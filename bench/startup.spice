@@ -26,7 +26,7 @@ set num_threads=1
 save v(clk) v(hold) v(bot) v(rst_n)
 
 * Every node starts empty, C_B included, as on a real power-up.
-tran 0.2n 4.5u uic
+tran 0.2n 3.8u uic
 
 * vectors for the post script
 let held = v(hold) - v(bot)

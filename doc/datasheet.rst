@@ -7,7 +7,8 @@ sampling array of a 10 MS/s SAR, and the same pad carries a local CDM clamp.
 The clamp needs no control signal from another power domain: it is an NMOS
 driven by an inverter that is supplied from the pad, and a detector of the
 VDD2 state lets a fast pad edge fire it while slow ramps and a powered supply
-leave it off. Every device is sg13_lv, and the cell runs from one local supply,
+leave it off. A second, matched copy of the clamp returns the pad to VDD2.
+Every device is sg13_lv, and the cell runs from one local supply,
 VDD2, with its ground VSS2.
 
 Functions
@@ -62,6 +63,28 @@ Protection
       * - off (0 V)
         - follows the pad through Mp2
         - off for slow ramps and static levels
+
+   The pad-to-VDD2 clamp, Mclamp_dd, is the same drawn cell with its drain on
+   the pad, its source on VDD2 and the same VDD2_E. It takes a positive pad
+   stress whose return is VDD2 while VSS2 floats, for which Mclamp offers no
+   path in the models: the n-well-to-substrate junctions that carry such a
+   current in silicon are not part of the MOS models. Each clamp has its own
+   return resistor, in which the benches read its current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - VDD2
+        - Mclamp_dd
+      * - powered
+        - off; its gate is held at VSS2 and the pad is its lower terminal
+      * - floating (stress to VSS2)
+        - fires with Mclamp and charges VDD2, to 1.59 V at worst
+      * - held at 0 V (stress to VDD2)
+        - fires and holds the pad; VSS2 rises until Mclamp_dd's source
+          junction clamps it about 0.9 V above VDD2
+      * - off, pad static or ramped slowly
+        - off; its off-current adds to Mclamp's
 
 Ports
 -----
@@ -120,11 +143,11 @@ Every figure below was simulated at five corners: tt (1.2 V, 27 C), ss_cold
 Results
 -------
 
-Each figure comes from one run of ``make check`` on 2026-12-23, which runs
-``signoff run signoff/halo.toml`` over the five corners, and is the same run
-that the README's table names. "Extracted blocks" means all five analog blocks
-(the clamp, the detector, the switch, the phase generator and the hold array)
-as extracted netlists (capacitance only), with the control logic as its
+Each figure comes from one run of ``make check`` on 2026-12-23 (revision
+403a8a6), which runs ``signoff run signoff/halo.toml`` over the five corners,
+and is the same run that the README's table names. "Extracted blocks" means
+all five analog blocks (the clamp, placed twice, the detector, the switch, the
+phase generator and the hold array) as extracted netlists (capacitance only), with the control logic as its
 synthesized netlist of standard cells, estimated wire loads on the nets
 between the blocks, and the stress-path metal as resistors at maximum sheet
 resistance. The pad capacitance is read with a 20 mV, 10 MHz tone on 0.6 V,
@@ -142,13 +165,13 @@ it holds the sampling array and the CDAC.
      - Source
    * - SFDR, 0.8 Vpp at 31/64 fs, 64 samples
      - at least 60 dB (66 stretch)
-     - 79.8 dB
-     - 69.7 dB (ss_cold)
+     - 87.4 dB
+     - 71.4 dB (ss_cold)
      - extracted blocks
    * - Held gain
      - -1.0 to +0.2 dB
-     - -0.011 dB
-     - -0.016 dB (ff_hot) to -0.009 dB (ff_cold)
+     - -0.012 dB
+     - -0.016 dB (ss_hot) to -0.010 dB (ff_cold)
      - extracted blocks
    * - VDD2 current at 10 MS/s
      - at most 100 uA
@@ -172,18 +195,18 @@ it holds the sampling array and the CDAC.
      - extracted blocks
    * - Lowest BOT in hold
      - at least -50 mV
-     - -29 mV
-     - -34.3 mV (ss_hot)
+     - -28 mV
+     - -33.6 mV (ss_hot)
      - extracted blocks
    * - Pad capacitance at 10 MHz, clock stopped in track
      - at most 10 pF
-     - 6.75 pF
-     - 7.36 pF (ss_hot)
+     - 7.25 pF
+     - 7.86 pF (ss_hot)
      - extracted blocks
    * - Pad capacitance at 10 MHz, clock stopped in hold
      -
-     - 0.573 pF
-     - 0.580 pF (ss_hot)
+     - 1.07 pF
+     - 1.08 pF (ss_hot)
      - extracted blocks
    * - Sampling instant ahead of PHI1's fall
      - at least 0.15 ns
@@ -192,43 +215,68 @@ it holds the sampling array and the CDAC.
      - model fit on the extracted blocks
    * - Model against transistors, largest held difference
      - at most 3 mV
-     - 0.055 mV
-     - 0.18 mV (ff_hot)
+     - 0.067 mV
+     - 0.19 mV (ss_hot)
      - model against extracted blocks
    * - Model SFDR at 31/64 fs
      -
-     - 80.3 dB
+     - 88.9 dB
      -
      - model
-   * - Pad peak at 0.3 A
+   * - Pad peak at 0.3 A, stress to VSS2
      - at most 3.0 V
-     - 1.93 V
-     - 2.37 V (ss_hot)
+     - 1.88 V
+     - 2.32 V (ss_hot)
      - extracted blocks
-   * - Pad peak at 0.5 A
+   * - Pad peak at 0.5 A, stress to VSS2
      - at most 3.3 V (stretch)
-     - 2.56 V
-     - 3.23 V (ss_hot)
+     - 2.53 V
+     - 3.27 V (ss_hot)
      - extracted blocks
-   * - Clamp current at power-up, 1 and 10 us ramps
-     - at most 50 uA
-     - 0.030 uA
-     - 2.9 uA (ff_hot, 10 us)
+   * - Pad peak against VDD2 at 0.3 A, stress to VDD2 (our own)
+     - at most 3.0 V
+     - 1.95 V
+     - 2.19 V (ss_hot)
      - extracted blocks
-   * - Clamp current on a 1 us pad ramp, VDD2 off
+   * - VDD2's peak in the 0.3 A stress to VSS2 (our own)
+     - at most 3.0 V
+     - 1.24 V
+     - 1.59 V (ss_hot)
+     - extracted blocks
+   * - Clamp timer margin, stress to VSS2 (our own)
+     - at least 0 V (open)
+     - +0.009 V
+     - -0.127 V (ss_hot)
+     - extracted blocks
+   * - Mclamp_dd's timer margin, stress to VDD2 (our own)
+     - at least 0 V (open)
+     - -0.136 V
+     - -0.257 V (ss_hot)
+     - extracted blocks
+   * - Mclamp current at power-up, 1 and 10 us ramps
      - at most 50 uA
-     - 0.27 uA
-     - 7.2 uA (ff_hot)
+     - 0.026 uA
+     - 2.3 uA (ff_hot, 1 us)
+     - extracted blocks
+   * - Mclamp_dd current at power-up, either direction (our own)
+     - at most 50 uA
+     - 0.59 uA
+     - 2.3 uA (ff_hot)
+     - extracted blocks
+   * - Mclamp and Mclamp_dd current on a 1 us pad ramp, VDD2 off
+     - at most 50 uA
+     - 0.24 uA each
+     - 4.9 uA each (ff_hot)
      - extracted blocks
    * - Pad leakage at 125 C, VDD2 off
      - at most 10 uA
-     - 1.37 uA
-     - 5.32 uA (ff)
+     - 2.14 uA
+     - 8.53 uA (ff)
      - extracted blocks
    * - Pad leakage at 125 C, VDD2 on, pad 0 to 1.32 V
      - at most 10 uA
-     - 1.36 uA
-     - 5.32 uA (ff)
+     - 1.12 uA
+     - 4.60 uA (ff)
      - extracted blocks
    * - Largest Vgs or Vgd of the switch, phases and hold array
      - at most 1.65 V
@@ -262,6 +310,9 @@ of reach with their records. Every device of the switch stays at or below
 and 2.2) allows, so the open row is against VDD2 and not against the oxide's
 limit. What is left is the phases' own overshoot of 10 to 20 mV.
 
+The two clamp timer margins stay open as well, with four recorded attempts
+(see Stress below).
+
 Each drawn block also passes a configuration of its own (DRC, LVS,
 extraction and one row on the block alone, at tt and two extremes), in the
 same run:
@@ -275,8 +326,8 @@ same run:
      - Worst (corner)
    * - clamp
      - pad peak at 0.3 A, Mp1 driving GC (at most 3.0 V)
-     - 1.70 V
-     - 2.09 V (ss_hot)
+     - 1.74 V
+     - 2.13 V (ss_hot)
    * - detector
      - VDD2_E 2 ns after a 2 V pad edge (at most 1.0 V)
      - 0.39 V
@@ -331,13 +382,13 @@ track at five levels from 0.2 to 1.0 V, which gives tau from the step
 responses and the pedestal and droop from the held levels, and ramps it through
 the sampling instant at 11 mV/ns up and down, which places the sampling
 instant. The protection bench gives each clamp's static I-V and the detector's
-timer. tau at 0.6 V runs from 1.48 ns (ff_cold) to 2.03 ns (ss_hot), the
+timer. tau at 0.6 V runs from 1.58 ns (ff_cold) to 2.12 ns (ss_hot), the
 sampling instant lies 0.20 to 0.42 ns after CLK's fall, and the pedestal is
-1.3 to 2.1 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
+1.3 to 2.2 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
 Sixteen samples of that tone fall on sixteen evenly spaced phases of the sine
 and meet its steepest slope within 11 degrees, at a third of the simulated
 time of the 64-sample record, which keeps CI within its budget. On it the
-model follows the transistors within 0.03 to 0.18 mV (ff_hot).
+model follows the transistors within 0.04 to 0.19 mV (ss_hot).
 
 The model is cheap enough to sweep what CI cannot afford. The plot below is
 the model's SFDR at tt over input frequency (0.8 Vpp) and over amplitude
@@ -355,19 +406,53 @@ gate monitors the pad. Every stress figure is channel conduction only: the
 kit's models have no parasitic npn, and the sg13_lv cards are fitted up to
 1.5 V, so every figure above that is an extrapolation of the cards.
 
+The stress is applied with each rail as the return. In the stress to VSS2,
+VDD2 floats on 10 pF, both clamps fire, and Mclamp_dd charges VDD2 to 1.06 to
+1.59 V, which every device on VDD2 then sees. In the stress to VDD2, VDD2 is
+held at 0 V through 1 ohm, VSS2 is a node of its own on 10 pF, and the gate
+monitor sits from PAD to VDD2. Mclamp then fires into VSS2's capacitance, and
+VSS2 rises to 0.92 to 1.04 V, where Mclamp_dd's source junction clamps it. The
+pad stands 1.84 to 2.19 V above VDD2, and 1.84 to 1.95 V over ten mismatch
+samples at tt and at ff_cold.
+
 .. image:: plots/stress_pad.png
+
+The clamp timer margin compares the lowest gate from 0.2 ns into the pulse to
+the end of its flat top with the gate voltage at which the same corner's
+clamp carries 0.3 A at 2.4 V. With one clamp it was at least 0.138 V. With
+two it is -0.127 V at ss_hot, and the low point falls at the very start of the
+window. Mclamp_dd charges VDD2 during the pulse's rise, so the pad then stands
+about 0.24 V lower (hand runs with the clamp as its schematic), and Mclamp carries 0.25 A at about 1.8 V on its drain.
+From 0.5 ns into the pulse the margin is 0.13 to 0.19 V at every corner,
+so the rise of VDD2_E through Mp3's source junction as VDD2 climbs does not
+cut the timer short, and Mp3 keeps its well on VDD2_E. In the stress
+to VDD2, VDD2_E rides up with VSS2 to about 1.2 V and leaves Mp1_dd about
+0.8 V of drive, and the margin is -0.086 to -0.257 V, while the pad stays at
+least 0.8 V under its limit. The reference clamp has its bulk at its source,
+whereas Mclamp_dd's bulk sits on VSS2, 0.9 V above its source, so it needs
+less gate than the reference. Four attempts (a wider trigger PMOS, the
+trigger fed from the pad's landing, a wider clamp in narrow fingers, and C_E
+returned to VDD2) are recorded in doc/attempts. Only a 480 um clamp in 2 um
+fingers met the first margin, and it left 0.15 uA of the leakage row's
+margin.
 
 Power-up and leakage
 ~~~~~~~~~~~~~~~~~~~~
 
 VDD2 ramps from 0 to 1.32 V in 1 us and in 10 us with the pad at 0.6 V, and
-Mclamp's current stays in the nanoamperes at tt.
+Mclamp's current stays in the nanoamperes at tt. Mclamp_dd's lower terminal
+moves from VDD2 to the pad as VDD2 passes 0.6 V, while its gate stays at
+VSS2, so its current reverses there. It is read as a magnitude in its own
+return resistor and stays at 0.59 uA at tt and 2.3 uA at ff_hot, its
+off-current.
 
 .. image:: plots/powerup_clamp.png
 
 Pad leakage flows through the sensor's 200 ohm source and appears as an
-offset. At the 10 uA limit that offset is 2 mV. The largest leakage simulated
-is 5.32 uA (ff at 125 C), an offset of 1.06 mV.
+offset. At the 10 uA limit that offset is 2 mV. With VDD2 at 0 V and the pad
+at 1.32 V both clamps see the whole pad voltage at Vgs = 0, so their
+off-currents add. The largest leakage simulated is 8.53 uA (ff at 125 C), an
+offset of 1.71 mV.
 
 Layout
 ~~~~~~
@@ -378,8 +463,8 @@ Layout
    * - Block
      - Size
      - Layout
-   * - clamp
-     - 28.4 x 22.7 um
+   * - clamp (placed twice)
+     - 53.9 x 18.7 um
      - `clamp <plots/clamp_layout.png>`_
    * - detector
      - 21.6 x 15.3 um
@@ -395,8 +480,10 @@ Layout
      - `holdarray <plots/holdarray_layout.png>`_
 
 Each block is one Magic script that places the kit's device generators. The
-clamp's fingers share one gate bus fed by Mp1 near its middle, inside a VSS2
-ring of substrate ties. The detector keeps Mp2 and its two well-select PMOS in
+clamp is one row of 100 fingers of 4 um, which share one gate bus fed by Mp1
+near its middle, inside a VSS2 ring of substrate ties. Both clamps are this
+cell; in the top level the second is placed mirrored beside the first, and
+its metal is taken to be the same. The detector keeps Mp2 and its two well-select PMOS in
 one n-well of their own. The switch, the phase generator and Mb each have
 their devices in a row in guard rings, with their nets in Metal3 tracks above.
 In the switch M_S's PAD strips leave upwards and its HOLD strips downwards, and
@@ -444,10 +531,13 @@ bench or a hand case showed it short.
        and Mp1 lifted GC to 0.5 V (3.5 mA of clamp current at tt).
    * - Mclamp
      - about 400 um
-     - 400 um in 8 um fingers
-     - Kept. 500 um for the 0.5 A stretch was not needed (3.23 V at ss_hot
-       against 3.3 V), and it would have put the clamp's leakage over its
-       share at ff_hot.
+     - 400 um in 4 um fingers
+     - The width is kept for the 0.5 A stretch row (3.27 V at ss_hot against
+       3.3 V). With the second clamp, the two off-currents in 8 um fingers
+       gave 10.6 uA of leakage at ff_hot. The kit's model leaks less per um in
+       narrow fingers (9.7 nA/um in 4 um fingers against 12.3 in 8 um) and
+       more in longer channels, so the fingers were halved and L kept at
+       0.13 um.
    * - M_S
      - Ron of 100 to 130 ohm
      - 50 um, Ron 13 to 27 ohm
@@ -502,6 +592,12 @@ Not simulated
 - Substrate coupling between the clamp and the sampling path.
 - HBM, and any stress other than the 2 ns CDM-like pulse.
 - Stress while VDD2 is powered, and stress of negative polarity.
+- The n-well-to-substrate junctions of the VDD2 wells, which the MOS models
+  leave out. In the stress to VDD2 they would clamp VSS2 to VDD2 beside
+  Mclamp_dd's source junction.
+- The second clamp as a drawn pair with the first. Both instances are the
+  extracted clamp cell, with the same metal resistors, and no coupling
+  between them is extracted.
 - Noise. ngspice's devices are silent in transient and it has no periodic
   noise analysis. The sampled kT/C noise, about 37 uV rms on the 3 pF between
   HOLD and BOT at 27 C, is a hand estimate.

@@ -13,10 +13,10 @@ reviewer before the phase generator and the hold array were drawn, and found
 All five analog blocks are now drawn, and every run of the whole cell
 simulates their extracted netlists (capacitance only), with the control logic
 as its synthesized netlist of standard cells and estimated wire loads on the
-nets between the blocks. Each number in the "Result" column comes from the
-run named in the section Runs, unless the entry says otherwise. Findings 19
-and 22 concern the differential version and the matched clamp, which are not
-built yet.
+nets between the blocks. The matched pad-to-VDD2 clamp is built, as a second
+instance of the drawn clamp. Each number in the "Result" column comes from the
+run named in the section Runs, unless the entry says otherwise. Finding 19
+concerns the differential version, which is not built yet.
 
 Findings
 --------
@@ -40,8 +40,8 @@ Findings
        by two small well-select PMOS.
      - stress row at every corner, with gc_min_v; a planted fault that puts
        the well back on VDD2_E
-     - pad peak 1.67 to 2.37 V (ss_hot). The planted fault (finding 14)
-       takes it to 2.69 to 6.86 V and fails four of the five corners.
+     - pad peak 1.64 to 2.32 V (ss_hot). The planted fault (finding 14)
+       takes it to 2.42 to 6.80 V and fails four of the five corners.
    * - 2
      - Mp1 at W/L 40 (5.2 um) gives about 3 mA, but GC (about 1.1 pF) needs
        10 to 16 mA to reach 2 V within 200 ps, so the pad overshoots.
@@ -57,8 +57,11 @@ Findings
      - serious
      - The timer is judged at GC, and the mismatch run covers tt and ff_cold.
      - clamp_timer and clamp_timer_mismatch rows (see O1)
-     - margin at least 0.131 V (ss_cold), at least 0.145 V over 20 mismatch
-       samples
+     - with one clamp the margin was at least 0.131 V (ss_cold). With the
+       pad-to-VDD2 clamp it is -0.127 V at ss_hot and -0.018 V at ss_cold,
+       at the start of the window, and 0.13 to 0.19 V from 0.5 ns into the
+       pulse; at least 0.008 V over 20 mismatch samples at tt and ff_cold.
+       The row is open (signoff/pending, finding 22)
    * - 4
      - With Ron of 100 to 130 ohm, M_S's Ron moves by 15 to 130 ohm over the
        input at ss_cold, which alone gives 52 to 69 dB.
@@ -67,7 +70,7 @@ Findings
        least 1 pF.
      - switch bench at every corner; sfdr row
      - M_S 50 um, C_B 2.05 pF. At ss_cold Ron is 23.4 ohm at 0.6 V and
-       changes by 9.0 ohm. SFDR is 69.7 dB at ss_cold and 79.8 dB at tt.
+       changes by 9.0 ohm. SFDR is 71.4 dB at ss_cold and 87.4 dB at tt.
    * - 5
      - With only about 30 fF from HOLD to ground, M_S's turn-off steps HOLD
        and BOT 0.16 to 0.52 V below VSS2, and Mb refills BOT backwards.
@@ -78,7 +81,7 @@ Findings
        ss_hot. M_S's gate now discharges from PHI1's fall with 24 fF of charge
        returned to HOLD, the switch's PAD-to-HOLD coupling is down from 20 to
        8.4 fF, and the drawn phase generator's early gap is held near the
-       schematic's, so BOT stays above -34.3 mV (ss_hot), at least 15.7 mV
+       schematic's, so BOT stays above -33.6 mV (ss_hot), at least 16.4 mV
        inside the row at every corner. At 1 and 2 pF of C_CM it went to -71
        and -52 mV (hand runs on the schematic).
    * - 6
@@ -89,13 +92,13 @@ Findings
      - model_agreement row
      - The fitted sampling instant lies 0.28 ns after CLK's fall at tt,
        0.42 ns at ss_cold, 0.41 ns at ss_hot, 0.20 ns at ff_cold and 0.21 ns
-       at ff_hot. The model follows the transistors within 0.03 to 0.18 mV.
+       at ff_hot. The model follows the transistors within 0.04 to 0.19 mV.
    * - 7
      - The SFDR shares added to 0.30 mV against a total of 0.2 mV.
      - minor
      - Shares rebalanced to 0.15 mV in phase and 0.13 mV in quadrature.
      - sfdr_worst stretch row
-     - worst 69.7 dB (ss_cold), so the 66 dB stretch is met with every
+     - worst 71.4 dB (ss_cold), so the 66 dB stretch is met with every
        analog block extracted
    * - 8
      - The 0.5 A stretch had no budget; 400 um carries about 0.42 A at the
@@ -103,9 +106,9 @@ Findings
      - minor
      - 500 um if the stretch is chased.
      - stress_strong stretch row
-     - 400 um kept, because 3.23 V at ss_hot meets 3.3 V. Mclamp's
-       4.9 uA of leakage at ff_hot, 125 C (hand run) scaled to 500 um would be
-       about 6.2 uA, over its 6 uA share.
+     - 400 um kept, because 3.27 V at ss_hot meets 3.3 V. The second clamp
+       doubles the off-current, so the fingers are now 4 um (3.9 uA a clamp
+       at ff_hot, 125 C, against 4.9 uA in 8 um fingers, hand runs).
    * - 9
      - M_S's gate reaches VDD2 + Vin over a grounded bulk, above the card's
        gate-to-bulk maximum of 1.6 V. The oxide sees only Vgs.
@@ -125,23 +128,22 @@ Findings
      - note
      - The powerup bench starts from a computed operating point.
      - powerup and powerup_mismatch rows
-     - peak Mclamp current 2.9 uA (ff_hot, 10 us), at most 0.033 uA over 20
+     - peak Mclamp current 2.3 uA (ff_hot, 1 us), at most 0.028 uA over 20
        mismatch samples. The bench now starts from an empty part (O2).
    * - 11
      - The CI estimate was low.
      - note
      - Restated at about 25 minutes on 8 cores.
      - CI wall time
-     - ``.ci/run`` in a clean clone took 15 min 35 s on 8 cores (95
-       CPU-minutes), every configuration and the tests included, with all
-       five analog blocks extracted
+     - see finding 17
    * - 12
      - With the pad within a threshold of VDD2, Mp3 is off and VDD2_E is held
        only by leakage balance.
      - note
      - none needed
      - leakage_powered row
-     - at most 5.3 uA over the pad sweep at 125 C (ff_cold)
+     - at most 4.6 uA over the pad sweep at 125 C (ff_cold), both clamps
+       in
    * - 13
      - A stress while VDD2 is powered meets VDD2_E at VDD2, so the clamp fires
        late and weak. No row covers it.
@@ -155,7 +157,7 @@ Findings
      - serious
      - A 1 kohm rppd resistor from GC to VSS2.
      - pad_ramp row, 1 and 10 us ramps to 1.32 V
-     - at most 7.2 uA (ff_hot, 1 us), and 12.9 uA with the resistor at its
+     - at most 4.9 uA (ff_hot, 1 us), and 8.0 uA with the resistor at its
        wcs value (crossing ff_hot_wcs). Without the resistor 3555 uA at tt
        (hand run on the schematic).
    * - R2
@@ -185,7 +187,7 @@ Findings
        which fall on sixteen evenly spaced phases of the sine, at a third of
        the simulated time of the 64-sample record (finding 17).
      - model_agreement row
-     - largest held difference 0.055 mV at tt and 0.18 mV at ff_hot
+     - largest held difference 0.067 mV at tt and 0.19 mV at ss_hot
    * - R5
      - A bootstrap that never starts holds a wrong constant, which counts as
        settled at once.
@@ -216,7 +218,7 @@ Findings
      - detector_well fault (Mp2's well on VDD2_E) against the stress row;
        clamp_strap fault (the strap loop one strip short) against the clamp's
        LVS
-     - The detector_well fault takes the pad peak to 2.69 to 6.86 V and fails
+     - The detector_well fault takes the pad peak to 2.42 to 6.80 V and fails
        the stress row at four of the five corners. The clamp_strap fault fails
        the clamp's LVS, with one Mclamp drain on a net of its own.
    * - 15
@@ -226,9 +228,9 @@ Findings
      - Track is a one-pole filter from the source with tau fitted at each
        corner from a bench with the pad's own load.
      - model_agreement row
-     - tau at 0.6 V is 1.48 ns (ff_cold) to 2.03 ns (ss_hot), from 20 mV
+     - tau at 0.6 V is 1.58 ns (ff_cold) to 2.12 ns (ss_hot), from 20 mV
        steps inside track at five levels on the cell with its CDAC. The model
-       follows the transistors within 0.03 to 0.18 mV at every corner.
+       follows the transistors within 0.04 to 0.19 mV at every corner.
    * - 16
      - Without device probes, the clamp's VSS2 return current also carries
        the hold-down resistor's current, up to 80 uA on a pad ramp, so
@@ -239,9 +241,9 @@ Findings
        return resistor in halo_cell, and the source net has no substrate
        tie. The vth probe and the clamp_probe row are gone.
      - powerup, powerup_mismatch and pad_ramp rows on the extracted clamp
-     - peak Mclamp current at most 2.9 uA in power-up (ff_hot) and 7.2 uA on
+     - peak Mclamp current at most 2.3 uA in power-up (ff_hot) and 4.9 uA on
        a pad ramp (ff_hot, 1 us), read in the return resistor of the
-       extracted clamp
+       extracted clamp; Mclamp_dd's at most 2.3 and 4.9 uA in its own
    * - 17
      - CI did not close with the model bench and its fault on top of the
        extracted core: about 265 CPU-minutes.
@@ -249,10 +251,11 @@ Findings
      - Budget of about 150 CPU-minutes, the model as one whole-cell record
        and block benches a corner, its fault on the shortest row.
      - CI wall and CPU time with each landing
-     - ``.ci/run`` in a clean clone took 15 min 35 s on 8 cores and 95
-       CPU-minutes with the model bench at five corners, the logic, the flow
-       and four planted faults. The model's fault is caught on the
-       track-and-hold bench, about a minute a corner.
+     - With one clamp, ``.ci/run`` in a clean clone took 15 min 35 s on 8
+       cores and 95 CPU-minutes. With both clamps (see finding 21) ``make
+       check`` took 21 min 46 s and 143 CPU-minutes, and ``.ci/run`` in a
+       clean clone of the same code, on the same machine an hour later, took
+       28 min 26 s and 183 CPU-minutes. CI_FINAL_PLACEHOLDER
    * - 18
      - Replacing the route estimates by the clamp's own drawn squares would
        drop the route from the pad, and room-temperature sheet values
@@ -261,9 +264,10 @@ Findings
      - The route estimates stay, the clamp's own buses are added to them at
        the maximum sheet resistance, and each resistor carries 3500 ppm/K.
      - stress and stress_strong rows
-     - 0.466 ohm to the clamp (0.45 route, 16 mohm of drawn plate and drain
-       strips) and 0.228 ohm of source return (0.22 route, 8 mohm drawn).
-       Pad peak at most 2.37 V at 0.3 A and 3.23 V at 0.5 A (ss_hot).
+     - 0.457 ohm to the clamp (0.45 route, 6.5 mohm of drawn plate and drain
+       strips) and 0.222 ohm of source return (0.22 route, 2.3 mohm drawn),
+       for each clamp of the redrawn 4 um fingers. Pad peak at most 2.32 V at
+       0.3 A and 3.27 V at 0.5 A (ss_hot).
    * - O2
      - The power-up bench started from an operating point that ngspice found
        at the cold corners only through its transient fallback, so the state
@@ -310,8 +314,13 @@ Findings
      - Budget restated at about 185 within 190 CPU-minutes; the differential
        mismatch run moves to a make target at ss_cold.
      - CI wall and CPU time with each landing
-     - see finding 17 for this landing's CI time; the differential mismatch
-       run is not built yet (halo_diff in signoff/pending)
+     - The clamp's 100 extracted fingers, twice, in every whole-cell run and
+       the stress to VDD2 took CI from 95 to 143 CPU-minutes in one run and
+       183 in another of the same code (finding 17), more than the 13 to 18
+       of the plan, because the 4 um fingers doubled the clamp's devices. The
+       start-up record now ends 1.8 us after reset release (18 samples, 16
+       needed). The differential mismatch run is not built yet (halo_diff in
+       signoff/pending)
    * - 22
      - In the stress to VDD2, C_E returns to VSS2, which rises 0.8 to 1.1 V,
        so VDD2_E starts near 1.2 V and Mp1 keeps only 0.1 to 0.2 V over the
@@ -320,16 +329,22 @@ Findings
      - The stress-to-VDD2 bench prints Mclamp_dd's timer margin, with a row
        of at least 0 V.
      - stress_vdd2 and its timer margin row
-     - not built yet; the matched clamp stands in signoff/pending (clamp_dd)
+     - The margin is -0.086 to -0.257 V (ss_hot), -0.015 to -0.139 V from
+       0.5 ns into the pulse, with the pad 1.84 to 2.19 V above VDD2. The
+       reference clamp has its bulk at its source, while Mclamp_dd's bulk
+       sits on VSS2, 0.9 V above it. Four recorded attempts did not close it
+       (doc/attempts, timer_margin_1 to 4), and the row is open in
+       signoff/pending (clamp_dd_timer)
 
 Runs
 ----
 
 Unless an entry names a hand run, the results come from ``make check`` on
-2026-12-23, which runs ``signoff run`` on signoff/halo.toml (all corners, all
-five analog blocks extracted, the logic as its netlist of standard cells) and
-on the configurations of the five drawn blocks, and ``.ci/run`` in a clean
-clone of the same revision gave the same figures. The hand runs are ngspice
+2026-12-23 at revision 403a8a6, which runs ``signoff run`` on signoff/halo.toml
+(all corners, all five analog blocks extracted with the clamp placed twice,
+the logic as its netlist of standard cells) and on the configurations of the
+five drawn blocks. ``.ci/run`` in a clean clone of 7cf05b2, which changes only
+the open list, the plots and the documents, gave the same 277 figures. The hand runs are ngspice
 runs of the project's own decks with the one change that the entry names, made
 while the blocks were being built, so a later change of another block can have
 moved them slightly.
@@ -340,7 +355,9 @@ Crossings
 Each block's shortest bench was run once more at the crossings of the
 specification's ranges, outside sign-off, by ``signoff run
 bench/crossings.toml`` (what ``make crossings`` runs) on 2026-12-23, with all
-five analog blocks extracted. Every row was met. The corners are ss
+five analog blocks extracted and both clamps in. Every row was met except the
+two clamp timer margins, which are open at the signed-off corners too (see
+finding 22). The corners are ss
 transistors at 1.32 V and -40 C (ss_cold_high), ff at 1.08 V and 125 C
 (ff_hot_low), ss transistors with bcs passives at 1.08 V and -40 C
 (ss_cold_bcs), and ff with wcs passives at 1.32 V and 125 C (ff_hot_wcs), with
@@ -356,29 +373,41 @@ tt for reference.
      - ss_cold_bcs
      - ff_hot_wcs
    * - stress, pad peak at 0.3 A (at most 3.0 V)
+     - 1.88
+     - 1.91
+     - 1.94
      - 1.93
-     - 1.97
-     - 1.96
-     - 1.99
+     - 1.93
+   * - clamp_timer, GC margin (at least 0 V, open)
+     - 0.009
+     - -0.018
+     - 0.023
+     - -0.024
+     - 0.028
+   * - stress_vdd2, pad peak against VDD2 (at most 3.0 V)
      - 1.95
-   * - clamp_timer, GC margin (at least 0 V)
-     - 0.153
-     - 0.131
-     - 0.187
-     - 0.129
-     - 0.189
+     - 2.07
+     - 1.90
+     - 2.13
+     - 1.87
+   * - clamp_dd_timer, gate margin (at least 0 V, open)
+     - -0.136
+     - -0.169
+     - -0.102
+     - -0.173
+     - -0.097
    * - pad_ramp, 1 us (at most 50 uA)
-     - 0.27
-     - 0.25
-     - 7.2
      - 0.24
-     - 12.9
+     - 0.25
+     - 4.9
+     - 0.24
+     - 8.0
    * - clamp alone, pad peak (at most 3.0 V)
+     - 1.74
+     - 1.83
      - 1.70
-     - 1.80
-     - 1.67
-     - 1.81
-     - 1.66
+     - 1.84
+     - 1.69
    * - detector alone, VDD2_E after 2 ns (at most 1.0 V)
      - 0.392
      - 0.403
@@ -440,24 +469,27 @@ tt for reference.
      - 1.17
      - 1.44
    * - convert_common_mode (at least -50 mV)
+     - -12.0
+     - -11.3
+     - -12.7
+     - -11.0
      - -12.4
-     - -11.7
-     - -13.2
-     - -11.4
-     - -13.1
    * - convert_drift (within 1 mV)
      - -0.003
      - 0.000
      - -0.69
-     - -0.015
+     - -0.014
      - -0.57
 
 The one close figure is the change of M_S's Ron over the input with bcs
 capacitors at ss_cold, 10.4 ohm against 11, because the smaller C_B lowers the
 boost ratio where the transistors are slowest. The phase generator's gaps and
 the hold array's follow fraction were added to this run when those blocks were
-drawn. Earlier runs of the same configuration, on the schematic and with only
-the clamp, the detector and the switch drawn, also met every row.
+drawn, and the stress to VDD2 when the second clamp was added. Earlier runs of
+the same configuration, on the schematic and with only the clamp, the detector
+and the switch drawn, also met every row. The pad ramp with the hold-down
+resistor at its wcs value (ff_hot_wcs) fell from 12.9 to 8.0 uA with the
+clamp redrawn in 4 um fingers.
 
 Release
 -------

@@ -283,3 +283,28 @@ extracted). The devices of the early-gap path are now wider (Ma1n 1 um, Ma2p
 2 um, Mr1n 0.6 um, Ms1p and Mo1n 1 um, at the same lengths), which brings the
 drawn early gap back to 0.23 ns at ff_cold and 0.58 ns at ss_hot, and BOT to
 -34.3 mV at ss_hot and -29.1 mV at tt.
+
+Leakage over the row with both clamps
+-------------------------------------
+With the pad-to-VDD2 clamp added as a second copy of the 400 um clamp in 8 um
+fingers, the pad leaked 10.6 uA at ff_hot with VDD2 at 0 V and the pad at
+1.32 V (leakage bench, clamp as its schematic, hand run), because both clamps
+see the whole pad voltage at Vgs = 0. The plan's remedy, a longer channel with
+more width, does the opposite in the kit's model: the off-current per um at
+ff and 125 C rises with L (12.3 nA/um at 0.13 um, 29 at 0.18 um, 63 at
+0.3 um, for 8 um fingers), while it falls in narrow fingers (9.7 nA/um at
+4 um, 8.1 at 2 um) for 5% less on-current. The clamp is now 100 fingers of
+4 um at L 0.13 um, and the leakage is 8.53 uA at worst.
+
+Clamp timer margins below zero with two clamps
+----------------------------------------------
+Adding Mclamp_dd took clamp_timer from +0.138 to -0.121 V at ss_hot (hand run,
+clamp as its schematic). In the stress to VSS2 the second clamp charges the
+floating VDD2 during the pulse's rise, so at the start of the judged window
+the pad stands 0.24 V lower and GC with it. Each change that made GC follow
+the pad faster also lowered the pad, since the clamp then conducted earlier.
+In the stress to VDD2, VDD2_E rides up with VSS2 to about 1.2 V and leaves
+Mp1_dd about 0.8 V of drive. The four attempts are recorded in doc/attempts
+(timer_margin_1 to 4). Returning C_E to VDD2 (the fourth) lifted VDD2_E
+through VDD2 in the stress to VSS2 and took the pad to 3.35 V at ss_hot. Both
+rows stay open in signoff/pending.

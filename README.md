@@ -5,7 +5,9 @@ SG13G2. One pad feeds a bootstrapped NMOS sampling switch into a 10 MS/s SAR,
 and the same pad carries a local CDM clamp that needs no control signal from
 another power domain. The clamp is an NMOS driven by an inverter that is
 supplied from the pad, and a detector of the VDD2 state lets a fast pad edge
-fire it while slow ramps and a powered supply leave it off. Every device is
+fire it while slow ramps and a powered supply leave it off. A matched copy of
+the clamp returns the pad to VDD2, for a stress whose return is VDD2 while
+VSS2 floats. Every device is
 sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
 
 ```
@@ -13,11 +15,11 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
   sensor ──/\/\──┬────────────── PAD ───────────────────────────┐
                  │                                               │
         ┌────────┴─────────┐   VDD2_E   ┌───────────────┐        │
-        │ clamp            │◄───────────│ detector      │◄─ VDD2 │
+        │ clamp, clamp_dd  │◄───────────│ detector      │◄─ VDD2 │
         │ Mclamp, Mp1/Mn1  │            │ Mp2, Mp3, C_E │        │
         │ (supplied by PAD)│            └───────────────┘        │
-        └────────┬─────────┘                                     ▼
-               VSS2                      ┌────────────────────────────┐
+        └───┬──────────┬───┘                                     ▼
+          VSS2       VDD2                ┌────────────────────────────┐
                                          │ bootswitch   M_S, C_B,     │
    CLK ──► phasegen ── PHI1, PHI1B ─────►│ charge and drive devices   │
    RST_N ─► halo_ctrl ─ SAMPLE_EN ─┘     └─────────────┬──────────────┘
@@ -28,39 +30,42 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
 
 ## Results
 
-The figures come from one run of `make check` (2026-12-23), which runs
-`signoff run` on every configuration in signoff/ over the five corners (tt
-1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and 125 C), and
-`.ci/run` in a clean clone of revision 6d83833 gave the same figures. All five
-analog blocks (the clamp, the detector, the bootstrapped switch, the phase
-generator and the hold array) are drawn, and every whole-cell row simulates
-their extracted netlists (capacitance only). The control logic is simulated as
-its synthesized netlist of standard cells, and the nets between the blocks
-carry estimated wire loads. The metal of the stress path is resistors in the
-top level (route estimate plus the clamp's drawn buses at maximum sheet
-resistance). Stress figures are channel conduction only, because the models
+The figures come from one run of `make check` (2026-12-23) on revision
+403a8a6, which runs `signoff run` on every configuration in signoff/ over the
+five corners (tt 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and
+125 C). All five analog blocks (the clamp, the detector, the bootstrapped
+switch, the phase generator and the hold array) are drawn, and every
+whole-cell row simulates their extracted netlists (capacitance only), with
+the clamp placed twice. The control logic is simulated as its synthesized
+netlist of standard cells, and the nets between the blocks carry estimated
+wire loads. The metal of the stress path is resistors in the top level (route
+estimate plus the clamp's drawn buses at maximum sheet resistance), one pair
+for each clamp. Stress figures are channel conduction only, because the models
 have no parasitic npn, and are extrapolations beyond the 1.5 V to which the
 cards are fitted. The [datasheet](doc/datasheet.rst) has the full table, the
 plots and what was not simulated.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 79.8 dB | 69.7 dB (ss_cold) |
-| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.016 dB (ff_hot) to -0.009 dB (ff_cold) |
+| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 87.4 dB | 71.4 dB (ss_cold) |
+| Held gain | -1.0 to +0.2 dB | -0.012 dB | -0.016 dB (ss_hot) to -0.010 dB (ff_cold) |
 | VDD2 current at 10 MS/s | at most 100 uA | 12.2 uA | |
 | Start-up, samples after reset | at most 8 | 3 | 3 |
-| Pad peak, 0.3 A stress | at most 3.0 V | 1.93 V | 2.37 V (ss_hot) |
-| Pad peak, 0.5 A stress | at most 3.3 V (stretch) | 2.56 V | 3.23 V (ss_hot) |
-| Peak clamp current at power-up | at most 50 uA | 0.03 uA | 2.9 uA (ff_hot, 10 us) |
-| Pad leakage at 125 C, VDD2 off / on | at most 10 uA | 1.4 / 1.4 uA | 5.3 / 5.3 uA (ff) |
-| Pad capacitance at 10 MHz, track / hold | at most 10 pF in track | 6.75 / 0.573 pF | 7.36 / 0.580 pF (ss_hot) |
-| Model against transistors, largest held difference | at most 3 mV | 0.055 mV | 0.18 mV (ff_hot) |
+| Pad peak, 0.3 A stress to VSS2 | at most 3.0 V | 1.88 V | 2.32 V (ss_hot) |
+| Pad peak, 0.5 A stress to VSS2 | at most 3.3 V (stretch) | 2.53 V | 3.27 V (ss_hot) |
+| Pad peak against VDD2, 0.3 A stress to VDD2 (our own) | at most 3.0 V | 1.95 V | 2.19 V (ss_hot) |
+| VDD2's peak in the 0.3 A stress to VSS2 (our own) | at most 3.0 V | 1.24 V | 1.59 V (ss_hot) |
+| Peak clamp current at power-up, Mclamp / Mclamp_dd | at most 50 uA | 0.03 / 0.59 uA | 2.3 / 2.3 uA (ff_hot) |
+| Pad leakage at 125 C, VDD2 off / on | at most 10 uA | 2.1 / 1.1 uA | 8.5 / 4.6 uA (ff) |
+| Pad capacitance at 10 MHz, track / hold | at most 10 pF in track | 7.25 / 1.07 pF | 7.86 / 1.08 pF (ss_hot) |
+| Model against transistors, largest held difference | at most 3 mV | 0.067 mV | 0.19 mV (ss_hot) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
 | Routed logic, setup / hold slack, slow and fast, 5% derate | at least 0 ns | | 9.48 / 0.128 ns |
 | Routed logic, detailed-route violations | 0 | | 0 |
-| Lowest BOT in hold | at least -50 mV | -29 mV | -34.3 mV (ss_hot) |
+| Lowest BOT in hold | at least -50 mV | -28 mV | -33.6 mV (ss_hot) |
 | Largest gate voltage of any switch, phase or hold device | at most 1.65 V | 1.30 V | 1.44 V (ff_hot) |
 | Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open, out of reach) | 1.018 | 1.0225 (ss_cold) |
+| Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open) | +0.009 / -0.136 V | -0.127 / -0.257 V (ss_hot) |
 
 The model figure compares the fitted real-number model with the extracted
 blocks on 16 samples at 7/16 fs at each corner. The pad capacitance is read
@@ -72,27 +77,27 @@ at tt and two extremes):
 
 | Block | Size | Row on the block alone | Worst (corner) |
 |---|---|---|---|
-| clamp | 28.4 x 22.7 um | pad peak at 0.3 A, Mp1 driving GC (at most 3.0 V) | 2.09 V (ss_hot) |
+| clamp | 53.9 x 18.7 um | pad peak at 0.3 A, Mp1 driving GC (at most 3.0 V) | 2.13 V (ss_hot) |
 | detector | 21.6 x 15.3 um | VDD2_E 2 ns after a 2 V pad edge (at most 1.0 V) | 0.44 V (ff_cold) |
 | bootswitch | 74.9 x 67.3 um | Ron at 0.6 V input (at most 40 ohm) | 22.8 ohm (ss_cold) |
 | phasegen | 92.4 x 15.9 um | early and overlap gaps with the switch and array as loads (at least 0.15 ns) | 0.23 / 0.53 ns (ff_cold) |
 | holdarray | 58.2 x 71.5 um | fraction of a HOLD step that BOT follows (at least 0.99) | 0.9942 (ss, 125 C, bcs capacitors) |
 
-Four planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
-strap one strip short (the clamp's LVS), Mb driven by PHI1 in place of PHI1E
-(the fitted sampling instant), and VALID one sample early (logic bench).
+Five planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
+strap one strip short (the clamp's LVS), Mclamp_dd's return on VSS2 in place
+of VDD2 (stress to VDD2), Mb driven by PHI1 in place of PHI1E (the fitted
+sampling instant), and VALID one sample early (logic bench).
 
-That run of `.ci/run`, every configuration and the 158 tests included, took
-15 min 35 s on 8 cores and 95 CPU-minutes, within the budget of about 190
-CPU-minutes that lets CI finish on a 2-core machine too (not run on one).
+CI_FIGURES_PLACEHOLDER
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
-row, out of reach after four recorded attempts, and the matched pad-to-VDD2
-clamp and the differential version, which are not built yet. The release
-runs are recorded in `doc/design_review.rst` (Release). The review of the plan
-and its results, with the runs at the crossings of the corners, are in
-`doc/design_review.rst`, and the design failures met on the way in
-`doc/failures.rst`.
+row, out of reach after four recorded attempts; the two clamp timer margins,
+which the second clamp took below zero at the start of the pulse (four
+recorded attempts in doc/attempts); and the differential version, which is
+not built yet. The release runs are recorded in `doc/design_review.rst`
+(Release). The review of the plan and its results, with the runs at the
+crossings of the corners, are in `doc/design_review.rst`, and the design
+failures met on the way in `doc/failures.rst`.
 
 ## Use
 
