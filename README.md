@@ -88,7 +88,11 @@ strap one strip short (the clamp's LVS), Mclamp_dd's return on VSS2 in place
 of VDD2 (stress to VDD2), Mb driven by PHI1 in place of PHI1E (the fitted
 sampling instant), and VALID one sample early (logic bench).
 
-CI_FIGURES_PLACEHOLDER
+CI with both clamps costs more than it did with one. `make check` on revision
+403a8a6 took 21 min 46 s on 8 cores and 143 CPU-minutes, and `.ci/run` in a
+clean clone of the same code on the same machine took 28 min 26 s and 183
+CPU-minutes, against the budget of about 190 CPU-minutes that lets CI finish
+on a 2-core machine (not run on one). CI_FINAL_PLACEHOLDER
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
 row, out of reach after four recorded attempts; the two clamp timer margins,
