@@ -147,7 +147,8 @@ Each figure comes from one run of ``make check`` on 2026-12-23 (revision
 403a8a6), which runs ``signoff run signoff/halo.toml`` over the five corners,
 and is the same run that the README's table names. "Extracted blocks" means
 all five analog blocks (the clamp, placed twice, the detector, the switch, the
-phase generator and the hold array) as extracted netlists (capacitance only), with the control logic as its
+phase generator and the hold array) as extracted netlists (capacitance only),
+with the control logic as its
 synthesized netlist of standard cells, estimated wire loads on the nets
 between the blocks, and the stress-path metal as resistors at maximum sheet
 resistance. The pad capacitance is read with a 20 mV, 10 MHz tone on 0.6 V,
@@ -312,6 +313,13 @@ limit. What is left is the phases' own overshoot of 10 to 20 mV.
 
 The two clamp timer margins stay open as well, with four recorded attempts
 (see Stress below).
+
+The second clamp's drain doubles the clamp's junction capacitance on the pad,
+which shows in the pad's capacitance in hold (0.573 pF with one clamp, 1.07 pF
+now at tt). SFDR rose with it, from 79.8 to 87.4 dB at tt and from 69.7 to
+71.4 dB at ss_cold. The design review expected this: the junction capacitance
+falls as the pad rises, against the slope of M_S's Ron. No run separated the
+two effects.
 
 Each drawn block also passes a configuration of its own (DRC, LVS,
 extraction and one row on the block alone, at tt and two extremes), in the
