@@ -255,7 +255,10 @@ Findings
        cores and 95 CPU-minutes. With both clamps (see finding 21) ``make
        check`` took 21 min 46 s and 143 CPU-minutes, and ``.ci/run`` in a
        clean clone of the same code, on the same machine an hour later, took
-       28 min 26 s and 183 CPU-minutes. CI_FINAL_PLACEHOLDER
+       28 min 26 s and 183 CPU-minutes, and a third run, of d91a0f1 with the
+       shorter start-up record, took 29 min 23 s and 196 CPU-minutes, over
+       the budget of about 190. The figures of all three runs are the same, and the spread in CPU time
+       is the machine's.
    * - 18
      - Replacing the route estimates by the clamp's own drawn squares would
        drop the route from the pad, and room-temperature sheet values
@@ -315,8 +318,8 @@ Findings
        mismatch run moves to a make target at ss_cold.
      - CI wall and CPU time with each landing
      - The clamp's 100 extracted fingers, twice, in every whole-cell run and
-       the stress to VDD2 took CI from 95 to 143 CPU-minutes in one run and
-       183 in another of the same code (finding 17), more than the 13 to 18
+       the stress to VDD2 took CI from 95 to 143, 183 and 196 CPU-minutes in
+       three runs on one machine (finding 17), more than the 13 to 18
        of the plan, because the 4 um fingers doubled the clamp's devices. The
        start-up record now ends 1.8 us after reset release (18 samples, 16
        needed). The differential mismatch run is not built yet (halo_diff in
