@@ -90,9 +90,10 @@ sampling instant), and VALID one sample early (logic bench).
 
 CI with both clamps costs more than it did with one (95 CPU-minutes). Three
 runs on the same 8-core machine, of the same code but for a start-up record
-0.7 us shorter in the last, gave 143, 183 and 196 CPU-minutes: `make check` on revision 403a8a6 took 21 min 46 s, and `.ci/run`
-in clean clones of 7cf05b2 and d91a0f1 took 28 min 26 s and 29 min 23 s, with
-160 tests passing. The last is over the budget of about 190 CPU-minutes that
+0.7 us shorter in the last, gave 143, 183 and 196 CPU-minutes. `make check`
+on revision 403a8a6 took 21 min 46 s, and `.ci/run` in clean clones of
+7cf05b2 and d91a0f1 took 28 min 26 s and 29 min 23 s, with 160 tests
+passing. The last is over the budget of about 190 CPU-minutes that
 lets CI finish within 120 minutes on a 2-core machine (not run on one), so the
 whole-cell records must win time back before more is added.
 
