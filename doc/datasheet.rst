@@ -435,13 +435,13 @@ From 0.5 ns into the pulse the margin is 0.13 to 0.19 V at every corner,
 so the rise of VDD2_E through Mp3's source junction as VDD2 climbs does not
 cut the timer short, and Mp3 keeps its well on VDD2_E. In the stress
 to VDD2, VDD2_E rides up with VSS2 to about 1.2 V and leaves Mp1_dd about
-0.8 V of drive, and the margin is -0.086 to -0.257 V, while the pad stays at
+0.8 V of drive (hand run, clamp as its schematic), and the margin is -0.086 to -0.257 V, while the pad stays at
 least 0.8 V under its limit. The reference clamp has its bulk at its source,
 whereas Mclamp_dd's bulk sits on VSS2, 0.9 V above its source, so it needs
 less gate than the reference. Four attempts (a wider trigger PMOS, the
 trigger fed from the pad's landing, a wider clamp in narrow fingers, and C_E
-returned to VDD2) are recorded in doc/attempts. Only a 480 um clamp in 2 um
-fingers met the first margin, and it left 0.15 uA of the leakage row's
+returned to VDD2) are recorded in doc/attempts, as hand runs with the clamp as
+its schematic. Only a 480 um clamp in 2 um fingers met the first margin, and it left 0.15 uA of the leakage row's
 margin.
 
 Power-up and leakage
@@ -542,8 +542,10 @@ bench or a hand case showed it short.
      - 400 um in 4 um fingers
      - The width is kept for the 0.5 A stretch row (3.27 V at ss_hot against
        3.3 V). With the second clamp, the two off-currents in 8 um fingers
-       gave 10.6 uA of leakage at ff_hot. The kit's model leaks less per um in
-       narrow fingers (9.7 nA/um in 4 um fingers against 12.3 in 8 um) and
+       gave 10.6 uA of leakage at ff_hot (hand run, clamp as its
+       schematic). The kit's model leaks less per um in
+       narrow fingers (9.7 nA/um in 4 um fingers against 12.3 in 8 um, from
+       runs of one device at ff and 125 C) and
        more in longer channels, so the fingers were halved and L kept at
        0.13 um.
    * - M_S
