@@ -24,7 +24,7 @@ Rreset reset_source RST_N 50
 
 .control
 set num_threads=1
-save i(Vpad) v(xdut.vdd2_e)
+save i(Vpad) v(xdut.xpad.vdd2_e)
 tran 2n 21u
 
 * powered down, settled after 5 us at 1.32 V

@@ -24,19 +24,19 @@ Rreset reset_source RST_N 50
 
 .control
 set num_threads=1
-save v(xdut.xclamp.gc) @r.xdut.rwire_source[i] @r.xdut.rwire_source_dd[i]
+save v(xdut.xpad.xclamp.gc) @r.xdut.xpad.rwire_source[i] @r.xdut.xpad.rwire_source_dd[i]
 
 * ramp from a discharged part
 tran 1n $&stop_time uic
 
 * peak clamp currents, found by the post script
-let clamp_peak_ua = 1e6*@r.xdut.rwire_source[i]
-let clamp_dd_peak_ua = 1e6*abs(@r.xdut.rwire_source_dd[i])
+let clamp_peak_ua = 1e6*@r.xdut.xpad.rwire_source[i]
+let clamp_dd_peak_ua = 1e6*abs(@r.xdut.xpad.rwire_source_dd[i])
 write peak.raw clamp_peak_ua clamp_dd_peak_ua
 
 * clamp gate
 let gc_max = -1
-meas tran gc_max max v(xdut.xclamp.gc)
+meas tran gc_max max v(xdut.xpad.xclamp.gc)
 if gc_max > -1
   echo "gc_peak_v = $&gc_max"
 end
