@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 RTL_OUT := build/rtl
 LAYOUT_OUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := clamp detector bootswitch phasegen holdarray
+DRAWN := clamp detector bootswitch phasegen holdarray phasebuf
 
 .PHONY: all rtl layout flow plots model-sweep test sample signoff crossings check clean
 
@@ -37,7 +37,7 @@ $(LAYOUT_OUT)/%.gds:
 	test -s $@
 
 $(foreach block,$(DRAWN),$(eval $(LAYOUT_OUT)/$(block)/$(block).gds: layout/$(block).tcl))
-$(foreach block,bootswitch phasegen holdarray,$(LAYOUT_OUT)/$(block)/$(block).gds): layout/row.tcl
+$(foreach block,bootswitch phasegen holdarray phasebuf,$(LAYOUT_OUT)/$(block)/$(block).gds): layout/row.tcl
 
 # logic through the kit's OpenROAD flow, into build/flow
 flow:
