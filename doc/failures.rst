@@ -308,3 +308,13 @@ Mp1_dd about 0.8 V of drive. The four attempts are recorded in doc/attempts
 (timer_margin_1 to 4). Returning C_E to VDD2 (the fourth) lifted VDD2_E
 through VDD2 in the stress to VSS2 and took the pad to 3.35 V at ss_hot. Both
 rows stay open in signoff/pending.
+
+Phase buffer device alone under the Metal1 area rule
+----------------------------------------------------
+A 2 um single-finger sg13_lv_pmos from the kit's generator, placed alone with
+``viagate 0 conn_gates 1`` and a guard ring (the settings of the row's drawing
+procedures), failed M1.d (0.09 um2) twice in the kit's DRC deck, because the
+Metal1 of each of its two gate contacts, 1.22 um above and below the device's
+centre, is an island. In the drawn buffer the upper contact carries the gate's
+Metal1 up to its column and the lower one gets the row's Metal1 pad, and the
+cell is clean.

@@ -123,7 +123,8 @@ the measurement scripts' tests; this is what CI runs through `.ci/run`):
 
     make check
 
-`make layout` builds the five drawn blocks under build/layout, `make flow` runs the
+`make layout` builds the drawn blocks (the five of the cell and the differential
+version's phase buffer) under build/layout, `make flow` runs the
 logic through the OpenROAD flow, `make model-sweep` sweeps the model's SFDR
 over frequency and amplitude into doc/model_sfdr.csv, `make plots` draws the
 datasheet's plots from the last sign-off run, and `make crossings` runs the
