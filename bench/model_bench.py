@@ -73,11 +73,19 @@ def run_deck(run_dir, deck):
         raise MeasurementError(f"ngspice failed on {deck}; see {run_dir / (name + '.log')}")
 
 
-def run_model(run_dir, fit, clock, stop_ns, tone):
-    """Held values of the model with the control logic, by time in ns."""
-    image = run_dir / "record.vvp"
-    sources = [ROOT / "model" / "halo_model.sv", ROOT / "rtl" / "halo_ctrl.sv", ROOT / "model" / "record_tb.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+# record testbenches, their images and logs
+RECORDS = {
+    "single": (("model/halo_model.sv", "rtl/halo_ctrl.sv", "model/record_tb.sv"), "record.vvp", "model.log"),
+    "differential": (("model/halo_model.sv", "model/halo_diff_model.sv", "rtl/halo_ctrl.sv",
+                      "model/diff_record_tb.sv"), "diff_record.vvp", "diff_model.log"),
+}
+
+
+def model_output(run_dir, fit, clock, stop_ns, tone, kind="single"):
+    """Printed lines of the model's record testbench with the control logic."""
+    sources, image_name, log_name = RECORDS[kind]
+    image = run_dir / image_name
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / source) for source in sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
@@ -86,17 +94,31 @@ def run_model(run_dir, fit, clock, stop_ns, tone):
                 "high_ns": clock["high_ns"], "reset_ns": RESET_RELEASE_NS, "stop_ns": stop_ns}
     arguments = model_fit.plusargs(fit) + [f"+{name}={value:.9g}" for name, value in stimulus.items()]
     result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
-    (run_dir / "model.log").write_text(result.stdout + result.stderr)
+    (run_dir / log_name).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise MeasurementError(f"the model's run failed; see {run_dir / 'model.log'}")
-    return model_samples(result.stdout)
+        raise MeasurementError(f"the model's run failed; see {run_dir / log_name}")
+    return result.stdout
 
 
-def model_samples(text):
+def run_model(run_dir, fit, clock, stop_ns, tone):
+    """Held values of the model with the control logic, by time in ns."""
+    return model_samples(model_output(run_dir, fit, clock, stop_ns, tone))
+
+
+def run_diff_model(run_dir, fit, clock, stop_ns, tone):
+    """Held values of the differential model and of its sides, as (times, values) by name.
+
+    The tone's amplitude_v is that of each pad, so the differential swing is twice it.
+    """
+    text = model_output(run_dir, fit, clock, stop_ns, tone, kind="differential")
+    return {name: model_samples(text, name) for name in ("held", "held_p", "held_n")}
+
+
+def model_samples(text, name="held"):
     times, values = [], []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "held":
+        if words and words[0] == name:
             if len(words) != 3:
                 raise MeasurementError(f"unreadable model line: {line!r}")
             try:
@@ -105,7 +127,7 @@ def model_samples(text):
             except ValueError as error:
                 raise MeasurementError(f"unreadable model line: {line!r}") from error
     if not times:
-        raise MeasurementError("the model printed no held values")
+        raise MeasurementError(f"the model printed no {name} values")
     return np.array(times), np.array(values)
 
 
