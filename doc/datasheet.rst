@@ -404,6 +404,25 @@ the model's SFDR at tt over input frequency (0.8 Vpp) and over amplitude
 
 .. image:: plots/model_sfdr.png
 
+The differential cell, halo_diff, has its own model in
+model/halo_diff_model.sv. It holds two halo_model sides on one CLK and one
+SAMPLE_EN, each with its own pad and protection, and gives the held value
+(HOLD_P - BOT_P) - (HOLD_N - BOT_N). Both sides take the single-ended cell's
+fitted parameters, so the model has no mismatch. With the pads exactly in
+antiphase, the even part of every curve (tau, pedestal and droop) cancels in
+the difference, and the odd part stays at the same level against the
+fundamental. The second harmonic that mismatch leaves is for the transistor
+runs of halo_diff to show.
+
+model/diff_record_tb.sv drives the pads in antiphase about 0.6 V. Its amplitude
+is given per pad, so 0.8 Vpp on each pad is 1.6 Vpp differential. ``make
+model-sweep`` runs the single-ended sweeps above on it as well and writes them
+to doc/model_sfdr_diff.csv. As an example, we give the model a pedestal of
+1 mV + 5 mV/V² x² and a tau of 1.5 ns + 2 ns/V² x², and drive 0.8 Vpp per pad
+at 3/16 fs. Each side then has an HD2 of -60.0 dBc and an HD3 of -60.5 dBc.
+The differential record keeps the HD3 at -60.5 dBc, while its HD2 drops to
+about -299 dBc, the rounding of the printed values.
+
 Stress
 ~~~~~~
 

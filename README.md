@@ -125,7 +125,8 @@ the measurement scripts' tests; this is what CI runs through `.ci/run`):
 
 `make layout` builds the five drawn blocks under build/layout, `make flow` runs the
 logic through the OpenROAD flow, `make model-sweep` sweeps the model's SFDR
-over frequency and amplitude into doc/model_sfdr.csv, `make plots` draws the
+over frequency and amplitude into doc/model_sfdr.csv, and that of the
+differential model into doc/model_sfdr_diff.csv, `make plots` draws the
 datasheet's plots from the last sign-off run, and `make crossings` runs the
 crossings of the corners, which are not part of sign-off.
 
@@ -136,7 +137,7 @@ crossings of the corners, which are not part of sign-off.
 | circuit/ | one SPICE subcircuit a block, and the top level halo_cell |
 | layout/ | one Magic script a drawn block, the drawing procedures of the blocks drawn as a row of devices, and the image renderer |
 | rtl/ | the control logic and its synthesis to the kit's standard cells |
-| model/ | the real-number model and its record testbench |
+| model/ | the real-number model, its differential pairing and their record testbenches |
 | flow/ | the control logic through the kit's OpenROAD flow |
 | bench/ | ngspice decks, the logic's testbenches, and their measurement and fit scripts |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the open items |
