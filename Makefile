@@ -8,7 +8,7 @@ LAYOUT_OUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := clamp detector bootswitch phasegen holdarray phasebuf
 
-.PHONY: all rtl layout flow plots model-sweep test sample signoff crossings check clean
+.PHONY: all rtl layout flow plots model-sweep test sample signoff crossings diff-mismatch check clean
 
 SHELL := /bin/bash
 
@@ -44,11 +44,12 @@ flow:
 	flow/run_flow.sh
 
 # runs that the datasheet reads, those of the last sign-off
-PLOT_RUNS ?= build/signoff/halo
+PLOT_RUNS ?= build/signoff/halo build/signoff/halo_diff
+MODEL_RUNS ?= build/signoff/halo
 
 # SFDR of the fitted model over frequency and amplitude, recorded in doc/
 model-sweep:
-	$(PYTHON) bench/model_sweep.py $(PLOT_RUNS)
+	$(PYTHON) bench/model_sweep.py $(MODEL_RUNS)
 
 # images for the documents, committed; each says that it is generated, and by what
 plots: layout
@@ -72,6 +73,13 @@ signoff: rtl layout
 crossings: rtl layout
 	mkdir -p build
 	set -o pipefail; $(SIGNOFF) run bench/crossings.toml 2>&1 | tee build/crossings.log
+
+# Differential SFDR under ten mismatch samples at ss_cold, outside sign-off; the
+# datasheet records each sample's figure.
+diff-mismatch: rtl layout
+	mkdir -p build
+	set -o pipefail; $(SIGNOFF) run bench/diff_mismatch.toml 2>&1 | tee build/diff_mismatch.log
+	grep -H sfdr_db build/signoff/diff_mismatch/spec/diff_sample/*/post.log | tee -a build/diff_mismatch.log
 
 # Sign-off of every configuration, the open items and the tests, as CI runs
 # them. Everything runs even after a failure, and any failure fails the target.

@@ -15,6 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import diff_sample_metrics
 import sample_metrics
 from measure import MeasurementError, load_vectors
 from rawfile import RawFileError
@@ -22,6 +23,7 @@ from rawfile import RawFileError
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "bench/datasheet_plots.py"
 LIMITS = ROOT / "signoff" / "halo.limits.toml"
+DIFF_CONFIG = ROOT / "signoff" / "halo_diff.toml"
 MAX_BYTES = 150_000
 NOTE_CHARACTERS_PER_INCH = 17
 
@@ -123,17 +125,17 @@ def footnote(runs, where):
     return f"{common(runs, 'netlist')}, {common(runs, 'source')}, {where}"
 
 
-def limit(name, bound):
-    """A bound of a row of the locked limits."""
+def limit(name, bound, path=LIMITS):
+    """A bound of a row of the locked limits, or of another configuration."""
     try:
-        with open(LIMITS, "rb") as stream:
+        with open(path, "rb") as stream:
             rows = tomllib.load(stream).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasurementError(f"{LIMITS}: cannot read ({error})") from None
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
     for row in rows:
         if row.get("name") == name and bound in row:
             return float(row[bound])
-    raise MeasurementError(f"{LIMITS}: no {bound} on row {name}")
+    raise MeasurementError(f"{path}: no {bound} on row {name}")
 
 
 def printed_figures(path, names):
@@ -195,6 +197,43 @@ def spectrum_data(runs):
         "clock_mhz": clock_hz / 1e6,
         "count": len(samples),
         "limit_db": limit("sfdr", "min"),
+        "title": "Held-sample spectrum at tt",
+        "input": f"{2 * sample_metrics.INPUT_AMPLITUDE_V:g} Vpp through 200 ohm",
+    }
+
+
+def diff_spectrum_data(runs):
+    run = runs.run("diff_sample", "tt")
+    vectors = load_vectors(run.folder / "diff_sample.raw", ["time", "clk", "held_p", "held_n", "enable"])
+    clock = diff_sample_metrics.Clock(vectors["time"], vectors["clk"])
+    first_fall = sample_metrics.first_enabled_fall(vectors["time"], vectors["enable"], clock)
+    count = diff_sample_metrics.DISCARDED + diff_sample_metrics.RECORDED
+    phases = clock.hold_phases(first_fall, count)
+    if len(phases) < count:
+        raise MeasurementError(f"{run.folder}: {len(phases)} hold phases after enable, {count} needed")
+    recorded = phases[diff_sample_metrics.DISCARDED:]
+    samples = (diff_sample_metrics.held_samples(vectors["time"], vectors["held_p"], recorded)
+               - diff_sample_metrics.held_samples(vectors["time"], vectors["held_n"], recorded))
+    fundamental = diff_sample_metrics.FUNDAMENTAL_BIN
+    spectrum = sample_metrics.amplitudes(samples)
+    figures = sample_metrics.spectral_figures(samples, fundamental, diff_sample_metrics.INPUT_AMPLITUDE_V)
+    clock_hz = 1 / float(np.median(np.diff(clock.rising)))
+    bins = np.arange(len(spectrum))
+    with np.errstate(divide="ignore"):
+        dbc = 20 * np.log10(spectrum / spectrum[fundamental])
+    return {
+        "note": footnote([run], "tt"),
+        "source": run.source,
+        "frequency_mhz": bins[1:] * clock_hz / len(samples) / 1e6,
+        "dbc": dbc[1:],
+        "fundamental_mhz": fundamental * clock_hz / len(samples) / 1e6,
+        "spur_mhz": figures["spur_bin"] * clock_hz / len(samples) / 1e6,
+        "sfdr_db": float(figures["sfdr_db"]),
+        "clock_mhz": clock_hz / 1e6,
+        "count": len(samples),
+        "limit_db": limit("diff_sfdr", "min", DIFF_CONFIG),
+        "title": "Differential held-sample spectrum at tt",
+        "input": f"{diff_sample_metrics.INPUT_AMPLITUDE_V:g} Vpp on each pad in antiphase through 200 ohm",
     }
 
 
@@ -322,11 +361,11 @@ def draw_spectrum(data, path):
     axes.set_ylim(floor, 10)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("amplitude (dBc)")
-    axes.set_title(f"Held-sample spectrum at tt, {data['count']} samples at "
+    axes.set_title(f"{data['title']}, {data['count']} samples at "
                    f"{data['clock_mhz']:g} MS/s, fin {data['fundamental_mhz']:.4g} MHz", fontsize=10)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
-    notes = [data["note"] + f", {2 * sample_metrics.INPUT_AMPLITUDE_V:g} Vpp through 200 ohm, no window"]
+    notes = [data["note"] + f", {data['input']}, no window"]
     finish(figure, notes, path, data["source"])
 
 
@@ -414,6 +453,7 @@ def draw_model(data, path):
 
 PLOTS = {
     "spectrum": ("spectrum_tt.png", draw_spectrum),
+    "diff_spectrum": ("diff_spectrum_tt.png", draw_spectrum),
     "stress": ("stress_pad.png", draw_stress),
     "powerup": ("powerup_clamp.png", draw_powerup),
     "switch": ("switch_ron.png", draw_switch),
@@ -423,8 +463,8 @@ PLOTS = {
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="datasheet_plots.py")
-    parser.add_argument("folders", nargs="*", default=["build/signoff/halo"],
-                        help="signoff output folders holding the runs (default build/signoff/halo)")
+    parser.add_argument("folders", nargs="*", default=["build/signoff/halo", "build/signoff/halo_diff"],
+                        help="signoff output folders holding the runs (default build/signoff/halo and halo_diff)")
     parser.add_argument("--model", default="doc/model_sfdr.csv", help="the model's SFDR sweep")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
     parser.add_argument("--only", default=",".join(PLOTS), help=f"some of {','.join(PLOTS)}")
@@ -438,6 +478,7 @@ def main(argv):
     runs = Runs(args.folders)
     loaders = {
         "spectrum": lambda: spectrum_data(runs),
+        "diff_spectrum": lambda: diff_spectrum_data(runs),
         "stress": lambda: stress_data(runs),
         "powerup": lambda: powerup_data(runs),
         "switch": lambda: switch_data(runs),

@@ -1,10 +1,9 @@
 * Phase buffer, one matched pair of drivers for each phase
-* Each driver is two inverters, a small first stage and the phase generator's
-* own output stage for the same load, so the outputs' edges are the phase
-* generator's. The N drivers repeat the P drivers device for device.
-* Edges are 10 to 90 % at tt, extracted, each output loaded by its switch or
-* hold array and 10 fF of route.
 .subckt phasebuf PHI1 PHI1B PHI1E PHI1_P PHI1B_P PHI1E_P PHI1_N PHI1B_N PHI1E_N VDD2 VSS2
+
+* The output stages are the phase generator's own for the same loads, so the
+* phases keep its edges. Edge times are 10 to 90 % at tt, extracted, with each
+* output on its switch or hold array and 10 fF of route.
 
 * PHI1E, P side
 XMe1p_p phi1e_mid_p PHI1E VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u  $ first stage, 3 fF on the phase generator's output for each side
