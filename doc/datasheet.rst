@@ -153,7 +153,10 @@ synthesized netlist of standard cells, estimated wire loads on the nets
 between the blocks, and the stress-path metal as resistors at maximum sheet
 resistance. The pad capacitance is read with a 20 mV, 10 MHz tone on 0.6 V,
 with the clock stopped in each phase after six sampling periods, and in track
-it holds the sampling array and the CDAC.
+it holds the sampling array and the CDAC. The release run of revision
+37268bc, where the per-pad part became one subcircuit, repeated these
+figures, except for an SFDR of 87.7 dB at tt and 71.3 dB at ss_cold and new
+mismatch draws.
 
 .. list-table::
    :header-rows: 1
@@ -353,10 +356,10 @@ same run:
      - 0.9948
      - 0.9942 (ss, 125 C, bcs capacitors)
 
-The curves below are drawn by ``make plots`` from the run folders of that
-same run of ``make check``, so they show the extracted blocks, except the
-model's SFDR, which is the model's own sweep. Each plot names its netlist and
-run in its footnote.
+The curves below are drawn by ``make plots`` from the run folders of the
+release run of revision 37268bc, so they show the extracted blocks, except the
+model's SFDR, which is the model's own sweep from the fit of that run. Each
+plot names its netlist and run in its footnote.
 
 Sampling
 ~~~~~~~~
@@ -505,6 +508,9 @@ Layout
    * - hold array
      - 58.2 x 71.5 um
      - `holdarray <plots/holdarray_layout.png>`_
+   * - phase buffer (differential version only)
+     - 59.9 x 15.9 um
+     - `phasebuf <plots/phasebuf_layout.png>`_
 
 Each block is one Magic script that places the kit's device generators. The
 clamp is one row of 100 fingers of 4 um, which share one gate bus fed by Mp1
@@ -531,6 +537,174 @@ lower edge.
    :width: 49%
 .. image:: plots/holdarray_layout.png
    :width: 32%
+.. image:: plots/phasebuf_layout.png
+   :width: 49%
+
+Differential version
+--------------------
+
+halo_diff samples a differential input for a SAR with a differential
+comparator. It holds two copies of the per-pad part, halo_pad (both clamps,
+the detector, the bootstrapped switch, the hold array and the stress-path
+resistors), one for each pad. One halo_ctrl and the drawn phase generator
+serve both sides, so the two sampling instants differ only by the spread of
+the drivers, switches and arrays. The phase generator is the single-ended
+cell's, unchanged, and drives the two sides through the phase buffer,
+phasebuf, which has one matched driver for each phase and side. Each side
+samples as the single-ended cell does, and the held sample is
+(HOLD_P - BOT_P) - (HOLD_N - BOT_N). With the pads in antiphase, the second
+harmonic of each side cancels in the difference down to the mismatch between
+the sides, and the third harmonic is left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - PAD_P, PAD_N
+     - analog in
+     - differential input, 0.2 to 1.0 V on each pad, common mode 0.6 V
+   * - HOLD_P, BOT_P, HOLD_N, BOT_N
+     - analog
+     - sampling arrays of each side, each loaded by its own 2 pF CDAC
+   * - CLK, RST_N, VALID
+     - as in halo_cell
+     -
+   * - VDD2, VSS2
+     - supply
+     - local supply and ground, shared by both sides
+
+Each driver of the phase buffer is a small inverter (1 um PMOS, 0.5 um NMOS)
+followed by a copy of the phase generator's own output stage for the same
+load, so the phases keep their edges: PHI1E and PHI1B 2 um / 1 um, PHI1
+1 um / 1 um. The P and N drivers are drawn as mirror images about the cell's
+centre line, 59.9 x 15.9 um in all. On the block alone, with each side loaded
+by its switch and hold array, the P and N outputs cross 50% at the same time
+at tt, ff_cold and ss_hot (a skew of 0 ps, against at most 10 ps), and the buffer
+adds 146 to 192 ps at tt (102 to 133 ps at ff_cold, 215 to 286 ps at
+ss_hot). A planted slip, the N side's PHI1E driver fed from PHI1, moves the
+skew to 1.25 ns and is caught by that row.
+
+The differential bench drives 0.8 Vpp on each pad in antiphase around 0.6 V
+(1.6 Vpp differential), each through 200 ohm, with a 2 pF CDAC on each side,
+and records 32 coherent samples at 15/32 fs after eight discarded ones. Each
+figure below comes from ``signoff run signoff/halo_diff.toml`` on revision
+37268bc (2026-12-23), with every analog block extracted, the clamp four
+times, and the logic as its netlist of standard cells. The phase gaps are
+read at the buffer's outputs over the whole record, at both sides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Differential SFDR
+     - at least 80 dB (90 stretch)
+     - 100.2 dB
+     - 92.7 dB
+     - 95.5 dB
+     - 103.3 dB
+     - 99.0 dB
+   * - HD2 of the difference
+     -
+     - -116.7 dBc
+     - -100.1 dBc
+     - -111.9 dBc
+     - -112.0 dBc
+     - -113.8 dBc
+   * - HD2 of one side
+     -
+     - -87.4 dBc
+     - -71.1 dBc
+     - -74.6 dBc
+     - -90.7 dBc
+     - -83.5 dBc
+   * - Held gain
+     - -1.0 to +0.2 dB
+     - -0.011 dB
+     - -0.014 dB
+     - -0.015 dB
+     - -0.009 dB
+     - -0.015 dB
+   * - VDD2 current of the pair
+     - at most 100 uA at tt
+     - 22.7 uA
+     - 20.3 uA
+     - 20.7 uA
+     - 25.0 uA
+     - 27.4 uA
+   * - Early gap, smallest of both sides
+     - at least 0.15 ns
+     - 0.38 ns
+     - 0.49 ns
+     - 0.62 ns
+     - 0.25 ns
+     - 0.34 ns
+   * - Overlap gap, smallest of both sides
+     - at least 0.15 ns
+     - 0.83 ns
+     - 1.22 ns
+     - 1.38 ns
+     - 0.53 ns
+     - 0.66 ns
+
+The largest spur of the difference is the third harmonic at every corner.
+Note that the two sides of these runs are the same netlist, so the HD2 left
+in the difference is the simulator's, not the design's. The spread between
+real sides is shown by the mismatch run below.
+
+.. image:: plots/diff_spectrum_tt.png
+
+The spread between the sides is shown by ``make diff-mismatch``, which runs
+the differential bench at ss_cold under ten fixed-seed mismatch samples
+outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-23 on
+revision 37268bc, and every sample met 80 dB. Each side's own HD2 stays at
+-71.2 to -71.8 dBc, while the difference keeps it 100.6 dB or more below the
+fundamental, so the third harmonic stays the largest spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Differential SFDR
+     - HD2 of the difference
+   * - 1
+     - 93.39 dB
+     - -110.5 dBc
+   * - 2
+     - 96.49 dB
+     - -111.2 dBc
+   * - 3
+     - 96.16 dB
+     - -104.1 dBc
+   * - 4
+     - 92.53 dB
+     - -106.6 dBc
+   * - 5
+     - 93.98 dB
+     - -108.1 dBc
+   * - 6
+     - 93.68 dB
+     - -112.7 dBc
+   * - 7
+     - 91.98 dB
+     - -113.4 dBc
+   * - 8
+     - 93.63 dB
+     - -100.6 dBc
+   * - 9
+     - 94.93 dB
+     - -132.7 dBc
+   * - 10
+     - 93.14 dB
+     - -109.4 dBc
 
 Why the sizes moved
 -------------------
@@ -635,4 +809,10 @@ Not simulated
   carry estimated wire loads (60 fF on PAD, 20 fF on HOLD and BOT, 10 fF on
   each phase).
 - Mismatch beyond the fixed-seed runs of ten samples on the stress, power-up,
-  clamp timer and phase rows.
+  clamp timer and phase rows, and the differential SFDR's ten samples at
+  ss_cold.
+- The differential version's arrangement. halo_diff is a schematic of two
+  per-pad parts, the phase generator, the phase buffer and the logic, with
+  estimated phase routes (5 fF from the phase generator to the buffer, 10 fF
+  from the buffer to each side), and no coupling between the two sides is
+  extracted.

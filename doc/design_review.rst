@@ -14,9 +14,10 @@ All five analog blocks are now drawn, and every run of the whole cell
 simulates their extracted netlists (capacitance only), with the control logic
 as its synthesized netlist of standard cells and estimated wire loads on the
 nets between the blocks. The matched pad-to-VDD2 clamp is built, as a second
-instance of the drawn clamp. Each number in the "Result" column comes from the
-run named in the section Runs, unless the entry says otherwise. Finding 19
-concerns the differential version, which is not built yet.
+instance of the drawn clamp, and so is the differential version, with two
+per-pad parts and a drawn phase buffer. Each number in the "Result" column
+comes from the run named in the section Runs, unless the entry says
+otherwise.
 
 Findings
 --------
@@ -294,8 +295,16 @@ Findings
        sides.
      - every locked row and fault in the landing that adds the per-pad
        subcircuit
-     - not built yet; the differential version stands in signoff/pending
-       (halo_diff)
+     - The per-pad part is halo_pad, which halo_cell and halo_diff both
+       instantiate. The benches probe xdut.xpad.xclamp.gc and
+       @r.xdut.xpad.rwire_source[i], and the hold_phase and clamp_dd_source
+       patches carry halo_pad's lines. The detector was not redrawn, so the
+       detector_well patch applies as before. In the release run of revision
+       37268bc, 38 of the 41 rows of signoff/halo.toml were met, the three
+       open ones as before, and all four of its faults were caught. The phase generator is drawn as before, and the
+       drawn phase buffer drives the two sides. At the differential top
+       level the gaps are at least 0.25 ns (early) and 0.53 ns (overlap), both
+       at ff_cold, over the whole record at both sides
    * - 20
      - The kit's cap_cmim has PLUS on the top plate and MINUS on the Metal5
        plate, and netgen does not swap them. The array's schematic wrote C_H
@@ -322,8 +331,10 @@ Findings
        three runs on one machine (finding 17), more than the 13 to 18
        of the plan, because the 4 um fingers doubled the clamp's devices. The
        start-up record now ends 1.8 us after reset release (18 samples, 16
-       needed). The differential mismatch run is not built yet (halo_diff in
-       signoff/pending)
+       needed). With the differential version, RUN21. The differential
+       mismatch run is ``make diff-mismatch``, ten samples at ss_cold, which
+       gave 91.98 to 96.49 dB (at least 80) on 2026-12-23, with the HD2 of the
+       difference 100.6 dB or more below the fundamental
    * - 22
      - In the stress to VDD2, C_E returns to VSS2, which rises 0.8 to 1.1 V,
        so VDD2_E starts near 1.2 V and Mp1 keeps only 0.1 to 0.2 V over the
@@ -347,10 +358,14 @@ Unless an entry names a hand run, the results come from ``make check`` on
 (all corners, all five analog blocks extracted with the clamp placed twice,
 the logic as its netlist of standard cells) and on the configurations of the
 five drawn blocks. ``.ci/run`` in a clean clone of 7cf05b2, which changes only
-the open list, the plots and the documents, gave the same 277 figures. The hand runs are ngspice
-runs of the project's own decks with the one change that the entry names, made
-while the blocks were being built, so a later change of another block can have
-moved them slightly.
+the open list, the plots and the documents, gave the same 277 figures. The
+differential version's results come from ``signoff run --release`` on every
+configuration at revision 37268bc (see Release), which also repeated the
+single-ended figures. Only the SFDR moved there, to 87.7 dB at tt and 71.3 dB
+at ss_cold, with the same devices in the new hierarchy, and the mismatch rows
+drew new samples. The hand runs are ngspice runs of the project's own decks
+with the one change that the entry names, made while the blocks were being
+built, so a later change of another block can have moved them slightly.
 
 Crossings
 ---------

@@ -318,3 +318,26 @@ Metal1 of each of its two gate contacts, 1.22 um above and below the device's
 centre, is an island. In the drawn buffer the upper contact carries the gate's
 Metal1 up to its column and the lower one gets the row's Metal1 pad, and the
 cell is clean.
+
+Whole-cell runs that did not get faster
+---------------------------------------
+With the differential version the whole of CI is well over its budget, so we
+tried three ways to make a whole-cell run cheaper, each on the sampling bench
+at tt (hand runs on revision 03bff23). None of them stayed.
+
+Magic extracts each of the clamp's 100 fingers as a device of its own, and
+the clamp sits twice in every whole-cell run. Merging the equal fingers into
+one device with m=98 ran in 5.0 min against 7.75 min, but moved the SFDR from
+87.7 to 97.5 dB and the clamp timer margin at ss_hot from -0.127 to -0.158 V.
+The cause was pre_layout: the extraction that signoff simulates sets
+pre_layout=0 on every device, and without it the kit's models add their own
+overlap and fringe capacitance on top of the extracted capacitors. With
+pre_layout=0 the merged clamp gave the fingers' figures to the last digit,
+and took 7.5 min. The time goes into the clamp's model with pre_layout=0, not
+into the number of its devices, so the merge was dropped.
+
+A maximum step of 0.5 ns in place of 0.2 ns took 9.0 min while five other
+runs shared the machine, so it saved nothing that we could see, and the KLU
+solver took 1 min 17 s against 1 min 7 s on the first 1.5 us. Only the pad-capacitance bench, which has no fast edge after
+its start, now runs with a 0.5 ns step, at half its time and within 0.05% of
+its figures.

@@ -8,7 +8,10 @@ supplied from the pad, and a detector of the VDD2 state lets a fast pad edge
 fire it while slow ramps and a powered supply leave it off. A matched copy of
 the clamp returns the pad to VDD2, for a stress whose return is VDD2 while
 VSS2 floats. Every device is
-sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
+sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C). A
+differential version, halo_diff, puts two copies of the per-pad part on one
+phase generator and one control block, for a SAR with a differential
+comparator.
 
 ```
                200 ohm (bench)
@@ -28,6 +31,25 @@ sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C).
                                           Mb to VSS2 ── BOT
 ```
 
+The clamps, the detector, the switch, the hold array and the stress-path
+resistors form the per-pad part, halo_pad, which both versions instantiate.
+In halo_diff the phase buffer drives each side's phases through a matched
+driver:
+
+```
+            ┌─────────────── halo_pad, P side ────────────────┐
+  PAD_P ───►│ clamp, clamp_dd, detector, bootswitch,          │───► HOLD_P, BOT_P
+            │ holdarray, stress-path resistors                │
+            └─────────────────────────────────────▲───────────┘
+                                                  │ PHI1_P, PHI1B_P, PHI1E_P
+   CLK ──► phasegen ── PHI1, PHI1B, PHI1E ──► phasebuf
+   RST_N ─► halo_ctrl ─ SAMPLE_EN ┘               │ PHI1_N, PHI1B_N, PHI1E_N
+            └─ VALID                              │
+            ┌─────────────────────────────────────▼───────────┐
+  PAD_N ───►│ halo_pad, N side                                │───► HOLD_N, BOT_N
+            └─────────────────────────────────────────────────┘
+```
+
 ## Results
 
 The figures come from one run of `make check` (2026-12-23) on revision
@@ -42,7 +64,10 @@ wire loads. The metal of the stress path is resistors in the top level (route
 estimate plus the clamp's drawn buses at maximum sheet resistance), one pair
 for each clamp. Stress figures are channel conduction only, because the models
 have no parasitic npn, and are extrapolations beyond the 1.5 V to which the
-cards are fitted. The [datasheet](doc/datasheet.rst) has the full table, the
+cards are fitted. The release run of revision 37268bc, where the per-pad
+part became one subcircuit for the differential version, repeated these
+figures, except for an SFDR of 87.7 dB at tt and 71.3 dB at ss_cold and new
+mismatch draws. The [datasheet](doc/datasheet.rst) has the full table, the
 plots and what was not simulated.
 
 | Figure | Limit | Typical | Worst (corner) |
@@ -82,26 +107,35 @@ at tt and two extremes):
 | bootswitch | 74.9 x 67.3 um | Ron at 0.6 V input (at most 40 ohm) | 22.8 ohm (ss_cold) |
 | phasegen | 92.4 x 15.9 um | early and overlap gaps with the switch and array as loads (at least 0.15 ns) | 0.23 / 0.53 ns (ff_cold) |
 | holdarray | 58.2 x 71.5 um | fraction of a HOLD step that BOT follows (at least 0.99) | 0.9942 (ss, 125 C, bcs capacitors) |
+| phasebuf (halo_diff) | 59.9 x 15.9 um | skew between the P and N drivers (at most 10 ps) | 0 ps |
 
-Five planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
+The differential version has rows of our own in signoff/halo_diff.toml,
+simulated with every analog block extracted (the clamp four times) on
+revision 37268bc, with 0.8 Vpp on each pad in antiphase (1.6 Vpp
+differential) and 32 coherent samples at 15/32 fs after eight discarded:
+
+| Figure | Limit | Typical | Worst (corner) |
+|---|---|---|---|
+| Differential SFDR | at least 80 dB (90 stretch) | 100.2 dB | 92.7 dB (ss_cold) |
+| HD2 of the difference / of one side | | -116.7 / -87.4 dBc | -100.1 / -71.1 dBc (ss_cold) |
+| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.015 dB (ss_hot, ff_hot) |
+| VDD2 current of the pair | at most 100 uA at tt | 22.7 uA | |
+| Early / overlap gap at the buffer's outputs | at least 0.15 ns | 0.38 / 0.83 ns | 0.25 / 0.53 ns (ff_cold) |
+| Differential SFDR, ten mismatch samples at ss_cold (`make diff-mismatch`) | at least 80 dB | | 91.98 dB (sample 7 of 10, run on 2026-12-23) |
+
+Six planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
 strap one strip short (the clamp's LVS), Mclamp_dd's return on VSS2 in place
 of VDD2 (stress to VDD2), Mb driven by PHI1 in place of PHI1E (the fitted
-sampling instant), and VALID one sample early (logic bench).
+sampling instant), VALID one sample early (logic bench), and the phase
+buffer's N-side PHI1E driver fed from PHI1 (the buffer's skew).
 
-CI with both clamps costs more than it did with one (95 CPU-minutes). Three
-runs on the same 8-core machine, of the same code but for a start-up record
-0.7 us shorter in the last, gave 143, 183 and 196 CPU-minutes. `make check`
-on revision 403a8a6 took 21 min 46 s, and `.ci/run` in clean clones of
-7cf05b2 and d91a0f1 took 28 min 26 s and 29 min 23 s, with 160 tests
-passing. The last is over the budget of about 190 CPU-minutes that
-lets CI finish within 120 minutes on a 2-core machine (not run on one), so the
-whole-cell records must win time back before more is added.
+CI_PARAGRAPH
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
 row, out of reach after four recorded attempts; the two clamp timer margins,
 which the second clamp took below zero at the start of the pulse (four
-recorded attempts in doc/attempts); and the differential version, which is
-not built yet. The release runs are recorded in `doc/design_review.rst`
+recorded attempts in doc/attempts); and the CI budget, which the differential
+record at five corners takes past 190 CPU-minutes. The release runs are recorded in `doc/design_review.rst`
 (Release). The review of the plan and its results, with the runs at the
 crossings of the corners, are in `doc/design_review.rst`, and the design
 failures met on the way in `doc/failures.rst`.
@@ -128,14 +162,15 @@ version's phase buffer) under build/layout, `make flow` runs the
 logic through the OpenROAD flow, `make model-sweep` sweeps the model's SFDR
 over frequency and amplitude into doc/model_sfdr.csv, and that of the
 differential model into doc/model_sfdr_diff.csv, `make plots` draws the
-datasheet's plots from the last sign-off run, and `make crossings` runs the
-crossings of the corners, which are not part of sign-off.
+datasheet's plots from the last sign-off run, `make crossings` runs the
+crossings of the corners, and `make diff-mismatch` runs the differential SFDR
+under ten mismatch samples at ss_cold. The last two are not part of sign-off.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one SPICE subcircuit a block, and the top level halo_cell |
+| circuit/ | one SPICE subcircuit a block, the per-pad part halo_pad, and the top levels halo_cell and halo_diff |
 | layout/ | one Magic script a drawn block, the drawing procedures of the blocks drawn as a row of devices, and the image renderer |
 | rtl/ | the control logic and its synthesis to the kit's standard cells |
 | model/ | the real-number model, its differential pairing and their record testbenches |
