@@ -331,7 +331,10 @@ Findings
        three runs on one machine (finding 17), more than the 13 to 18
        of the plan, because the 4 um fingers doubled the clamp's devices. The
        start-up record now ends 1.8 us after reset release (18 samples, 16
-       needed). With the differential version, RUN21. The differential
+       needed). With the differential version, ``.ci/run`` in a clean clone of
+       e5d7c68 took 36 min 8 s and 217 CPU-minutes, of which the differential
+       record took 38, over the budget; the overrun is open in
+       signoff/pending (ci_budget). The differential
        mismatch run is ``make diff-mismatch``, ten samples at ss_cold, which
        gave 91.98 to 96.49 dB (at least 80) on 2026-12-23, with the HD2 of the
        difference 100.6 dB or more below the fundamental
@@ -513,29 +516,38 @@ Release
 -------
 
 ``signoff run --release`` was run once on each configuration on 2026-12-23,
-on the revision that added the datasheet, before the phase generator and the
-hold array were drawn. It has not been run since. Its last lines were:
+on revision 37268bc, which adds the differential version. Its last lines
+were:
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration
      - Last line
-   * - signoff/bootswitch.toml
-     - SIGNOFF PASS bootswitch: 5 passed; not applicable: lef, rebuilt, goals, faults
+   * - signoff/halo.toml
+     - SIGNOFF FAIL halo (not signed off): 2 passed; failed: spec; not
+       applicable: logic, liberty, arcs, reference, rebuilt, goals
+   * - signoff/halo_diff.toml
+     - SIGNOFF PASS halo_diff: 2 passed; not applicable: logic, liberty, arcs,
+       reference, rebuilt, goals, faults
    * - signoff/clamp.toml
      - SIGNOFF PASS clamp: 6 passed; not applicable: lef, rebuilt, goals
    * - signoff/detector.toml
      - SIGNOFF PASS detector: 5 passed; not applicable: lef, rebuilt, goals, faults
-   * - signoff/halo.toml
-     - SIGNOFF FAIL halo (not signed off): 2 passed; failed: spec; not
-       applicable: logic, liberty, arcs, reference, rebuilt, goals
+   * - signoff/bootswitch.toml
+     - SIGNOFF PASS bootswitch: 5 passed; not applicable: lef, rebuilt, goals, faults
+   * - signoff/phasegen.toml
+     - SIGNOFF PASS phasegen: 5 passed; not applicable: lef, rebuilt, goals, faults
+   * - signoff/holdarray.toml
+     - SIGNOFF PASS holdarray: 5 passed; not applicable: lef, rebuilt, goals, faults
+   * - signoff/phasebuf.toml
+     - SIGNOFF PASS phasebuf: 6 passed; not applicable: lef, rebuilt, goals
 
-In signoff/halo.toml 33 of the 34 rows were met and all three planted faults
-were caught. The one failure is bootstrap_stress, 1.048 to 1.058 x VDD2
-against 1.0 (worst at ss_cold), the row that stays open after its three
-recorded attempts (see the design failure "Bootstrap devices above VDD2 at
-switching edges"). A release bar allows no open row, and only the owner of
-the specification can mark a row out of reach, so the cell is not released.
-Every device of the bootstrap stays at or below 1.48 V, under the 1.65 V of
-the device_stress row.
+In signoff/halo.toml 38 of the 41 rows were met and all four planted faults
+were caught. The three rows that failed are the ones open in signoff/pending:
+bootstrap_stress (out of reach after four recorded attempts, 1.0225 x VDD2
+at ss_cold), clamp_timer and clamp_dd_timer. A release bar allows no open
+row, so the single-ended cell is not released. Every row of
+signoff/halo_diff.toml was met at every corner, and the phase buffer's fault
+was caught in its own configuration. The differential version holds the same
+per-pad part, so it carries the same open rows and is not released either.

@@ -129,16 +129,26 @@ of VDD2 (stress to VDD2), Mb driven by PHI1 in place of PHI1E (the fitted
 sampling instant), VALID one sample early (logic bench), and the phase
 buffer's N-side PHI1E driver fed from PHI1 (the buffer's skew).
 
-CI_PARAGRAPH
+CI now runs both versions. `.ci/run` in a clean clone of revision e5d7c68
+passed in 36 min 8 s and 217 CPU-minutes on an 8-core machine, with 170 tests
+passing. The differential record at five corners took 38 CPU-minutes of that,
+and the single-ended whole-cell runs 149, with 13 more for the reruns of
+their planted faults. Both figures are over the aim of
+30 minutes and about 190 CPU-minutes, which would let CI finish within 120
+minutes on a 2-core machine (not run on one), and the overrun stands in
+`signoff/pending`. The same runs cost up to 1.8 times more CPU while all eight
+cores run ngspice, which is why earlier runs of one revision gave 143 to 196
+CPU-minutes.
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
 row, out of reach after four recorded attempts; the two clamp timer margins,
 which the second clamp took below zero at the start of the pulse (four
 recorded attempts in doc/attempts); and the CI budget, which the differential
-record at five corners takes past 190 CPU-minutes. The release runs are recorded in `doc/design_review.rst`
-(Release). The review of the plan and its results, with the runs at the
-crossings of the corners, are in `doc/design_review.rst`, and the design
-failures met on the way in `doc/failures.rst`.
+record at five corners takes past 190 CPU-minutes. The release runs are
+recorded in `doc/design_review.rst` (Release). The review of the plan and its
+results, with the runs at the crossings of the corners, are in
+`doc/design_review.rst`, and the design failures met on the way in
+`doc/failures.rst`.
 
 ## Use
 
