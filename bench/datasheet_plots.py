@@ -205,15 +205,8 @@ def spectrum_data(runs):
 def diff_spectrum_data(runs):
     run = runs.run("diff_sample", "tt")
     vectors = load_vectors(run.folder / "diff_sample.raw", ["time", "clk", "held_p", "held_n", "enable"])
-    clock = diff_sample_metrics.Clock(vectors["time"], vectors["clk"])
-    first_fall = sample_metrics.first_enabled_fall(vectors["time"], vectors["enable"], clock)
-    count = diff_sample_metrics.DISCARDED + diff_sample_metrics.RECORDED
-    phases = clock.hold_phases(first_fall, count)
-    if len(phases) < count:
-        raise MeasurementError(f"{run.folder}: {len(phases)} hold phases after enable, {count} needed")
-    recorded = phases[diff_sample_metrics.DISCARDED:]
-    samples = (diff_sample_metrics.held_samples(vectors["time"], vectors["held_p"], recorded)
-               - diff_sample_metrics.held_samples(vectors["time"], vectors["held_n"], recorded))
+    clock, _, held_p, held_n = diff_sample_metrics.side_records(vectors)
+    samples = held_p - held_n
     fundamental = diff_sample_metrics.FUNDAMENTAL_BIN
     spectrum = sample_metrics.amplitudes(samples)
     figures = sample_metrics.spectral_figures(samples, fundamental, diff_sample_metrics.INPUT_AMPLITUDE_V)

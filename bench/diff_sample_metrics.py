@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import Clock, MeasurementError, crossings, held_samples, load_vectors, run, time_average
-from sample_metrics import first_enabled_fall, spectral_figures
+from measure import MeasurementError, crossings, held_samples, load_vectors, run, time_average
+from sample_metrics import record, spectral_figures
 
 DISCARDED = 8
 RECORDED = 32
@@ -57,24 +57,21 @@ def phase_gaps(vectors, threshold, start, stop):
     return min(early), min(overlap)
 
 
+def side_records(vectors):
+    """Clock, recorded hold phases and each side's held samples of a run."""
+    clock, recorded, held_p = record(dict(vectors, held=vectors["held_p"]), DISCARDED, RECORDED)
+    return clock, recorded, held_p, held_samples(vectors["time"], vectors["held_n"], recorded)
+
+
 def measure(path):
     names = ["time", "clk", "enable", "vdd2_ua"] + [f"held_{side}" for side in SIDES]
     names += [f"{phase}_{side}" for phase in ("phi1", "phi1b", "phi1e") for side in SIDES]
     vectors = load_vectors(path, names)
     time = vectors["time"]
-    clock = Clock(time, vectors["clk"])
-
-    first_fall = first_enabled_fall(time, vectors["enable"], clock)
-    phases = clock.hold_phases(first_fall, DISCARDED + RECORDED)
-    if len(phases) < DISCARDED + RECORDED:
-        raise MeasurementError(f"{len(phases)} hold phases after enable, {DISCARDED} + {RECORDED} needed")
-    recorded = phases[DISCARDED:]
+    clock, recorded, held_p, held_n = side_records(vectors)
+    differential = held_p - held_n
     record_start = clock.last_rising(recorded[0][0])
     record_stop = recorded[-1][1]
-
-    held_p = held_samples(time, vectors["held_p"], recorded)
-    held_n = held_samples(time, vectors["held_n"], recorded)
-    differential = held_p - held_n
 
     figures = spectral_figures(differential, FUNDAMENTAL_BIN, INPUT_AMPLITUDE_V)
     figures["hd2_dbc"] = harmonic_dbc(differential, 2)
