@@ -98,7 +98,9 @@ with a 10 MHz tone and the clock stopped in each phase, and in track it holds
 the sampling array and the 2 pF CDAC. The logic figures come from Icarus (RTL
 with the model) and from the kit's OpenROAD flow. The drawn blocks each pass
 their own configuration (DRC, LVS, extraction and one row on the block alone
-at tt and two extremes):
+at tt and two extremes, on the extracted layout). The phase buffer's figure
+comes from the release run of revision 37268bc, the others from the run
+above:
 
 | Block | Size | Row on the block alone | Worst (corner) |
 |---|---|---|---|
@@ -109,9 +111,10 @@ at tt and two extremes):
 | holdarray | 58.2 x 71.5 um | fraction of a HOLD step that BOT follows (at least 0.99) | 0.9942 (ss, 125 C, bcs capacitors) |
 | phasebuf (halo_diff) | 59.9 x 15.9 um | skew between the P and N drivers (at most 10 ps) | 0 ps |
 
-The differential version has rows of our own in signoff/halo_diff.toml,
-simulated with every analog block extracted (the clamp four times) on
-revision 37268bc, with 0.8 Vpp on each pad in antiphase (1.6 Vpp
+The differential version has rows of our own in signoff/halo_diff.toml. The
+figures below come from its release run on revision 37268bc, with every
+analog block extracted (the clamp four times) and the logic as its netlist of
+standard cells, with 0.8 Vpp on each pad in antiphase (1.6 Vpp
 differential) and 32 coherent samples at 15/32 fs after eight discarded:
 
 | Figure | Limit | Typical | Worst (corner) |
