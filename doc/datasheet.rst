@@ -664,10 +664,11 @@ real sides is shown by the mismatch run below.
 
 The spread between the sides is shown by ``make diff-mismatch``, which runs
 the differential bench at ss_cold under ten fixed-seed mismatch samples
-outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-23 on revision d88f311,
-whose circuits are those of 37268bc, and every sample met 80 dB. Each side's own HD2 stays at
--71.2 to -71.8 dBc, while the difference keeps it 100.6 dB or more below the
-fundamental, so the third harmonic stays the largest spur.
+outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-23 on
+revision d88f311, whose circuits are those of 37268bc, and every sample met 80
+dB. Each side's own HD2 stays at -71.2 to -71.8 dBc, while the difference
+keeps it 100.6 dB or more below the fundamental, so the third harmonic stays
+the largest spur.
 
 .. list-table::
    :header-rows: 1
