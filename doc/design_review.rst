@@ -333,7 +333,8 @@ Findings
        start-up record now ends 1.8 us after reset release (18 samples, 16
        needed). With the differential version, ``.ci/run`` in a clean clone of
        e5d7c68 took 36 min 8 s and 217 CPU-minutes, of which the differential
-       record took 38, over the budget; the overrun is open in
+       record took 38, and one of b14c025 took 43 min 41 s and 262, over the
+       budget; the overrun is open in
        signoff/pending (ci_budget). The differential
        mismatch run is ``make diff-mismatch``, ten samples at ss_cold, which
        gave 91.98 to 96.49 dB (at least 80) on 2026-12-23, with the HD2 of the

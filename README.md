@@ -134,7 +134,9 @@ buffer's N-side PHI1E driver fed from PHI1 (the buffer's skew).
 
 CI now runs both versions. `.ci/run` in a clean clone of revision e5d7c68
 passed in 36 min 8 s and 217 CPU-minutes on an 8-core machine, with 170 tests
-passing. The differential record at five corners took 38 CPU-minutes of that,
+passing, and in a clean clone of b14c025, which changes only how the
+differential figures are read, in 43 min 41 s and 262 CPU-minutes. In the
+first, the differential record at five corners took 38 CPU-minutes of that,
 and the single-ended whole-cell runs 149, with 13 more for the reruns of
 their planted faults. Both figures are over the aim of
 30 minutes and about 190 CPU-minutes, which would let CI finish within 120
