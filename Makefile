@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 RTL_OUT := build/rtl
 LAYOUT_OUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := clamp detector bootswitch phasegen holdarray phasebuf
+DRAWN := clamp detector bootswitch phasegen holdarray phasebuf halo_macro
+MACRO_BLOCKS := clamp detector bootswitch holdarray
 
 .PHONY: all rtl layout flow plots model-sweep test sample signoff crossings diff-mismatch check clean
 
@@ -27,7 +28,7 @@ $(RTL_OUT)/halo_ctrl.spice: $(RTL_OUT)/halo_ctrl.json rtl/spice_netlist.py
 # drawn core
 # Each script runs in a folder of its own, where Magic also writes the
 # generated device cells, and leaves BLOCK.gds there.
-layout: $(foreach block,$(DRAWN),$(LAYOUT_OUT)/$(block)/$(block).gds)
+layout: $(foreach block,$(DRAWN),$(LAYOUT_OUT)/$(block)/$(block).gds) $(LAYOUT_OUT)/halo_straps/halo_straps.gds
 
 $(LAYOUT_OUT)/%.gds:
 	rm -rf $(LAYOUT_OUT)/$(*D)
@@ -37,7 +38,13 @@ $(LAYOUT_OUT)/%.gds:
 	test -s $@
 
 $(foreach block,$(DRAWN),$(eval $(LAYOUT_OUT)/$(block)/$(block).gds: layout/$(block).tcl))
-$(foreach block,bootswitch phasegen holdarray phasebuf,$(LAYOUT_OUT)/$(block)/$(block).gds): layout/row.tcl
+$(foreach block,$(DRAWN),$(LAYOUT_OUT)/$(block)/$(block).gds): layout/row.tcl
+
+# The macro reads the blocks' layouts, so a change in any block rebuilds it.
+$(LAYOUT_OUT)/halo_macro/halo_macro.gds: $(foreach block,$(MACRO_BLOCKS),$(LAYOUT_OUT)/$(block)/$(block).gds) layout/extblock.py
+
+# the integrator's straps over the macro, not signed off
+$(LAYOUT_OUT)/halo_straps/halo_straps.gds: layout/halo_straps.tcl layout/row.tcl $(LAYOUT_OUT)/halo_macro/halo_macro.gds
 
 # logic through the kit's OpenROAD flow, into build/flow
 flow:
@@ -83,15 +90,21 @@ diff-mismatch: rtl layout
 
 # Sign-off of every configuration, the open items and the tests, as CI runs
 # them. Everything runs even after a failure, and any failure fails the target.
+# The differential record is a few long runs, so it goes beside the others and
+# fills the cores that their last runs leave idle; its log follows theirs.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BESIDE := signoff/halo_diff.toml
 
 check: rtl layout
 	@set -o pipefail; status=0; \
-	for config in $(CONFIGS); do \
+	$(SIGNOFF) run $(BESIDE) >build/signoff-$$(basename $(BESIDE) .toml).log 2>&1 & beside=$$!; \
+	for config in $(filter-out $(BESIDE),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
 	  echo; \
 	done; \
+	wait $$beside || status=1; \
+	cat build/signoff-$$(basename $(BESIDE) .toml).log; echo; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status

@@ -1,28 +1,8 @@
 # Pad clamp with its trigger inverter and gate hold-down
 load clamp
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Generators place a cell by its boundary, so move its centre onto x y.
-proc place {device name x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+source [file join [file dirname [info script]] row.tcl]
+box 0 0 0 0
 
 # block outline
 # Mclamp is one row of nf fingers of w um. Its strips sit at 0.51 um pitch from
@@ -40,15 +20,15 @@ set top [expr {$half + 12.5}]
 set gate_top [expr {$half + 1.5}]
 
 # devices
-place sg13_lv_nmos mclamp 0 0 w $w l 0.13 nf $nf guard 1 viagate 100 conn_gates 1
+place sg13g2::sg13_lv_nmos mclamp 0 0 w $w l 0.13 nf $nf guard 1 viagate 100 conn_gates 1
 set mp1_y [expr {$half + 7.3}]
-place sg13_lv_pmos mp1 0 $mp1_y w 7 l 0.13 nf 4 guard 1 viagate 100 conn_gates 1
+place sg13g2::sg13_lv_pmos mp1 0 $mp1_y w 7 l 0.13 nf 4 guard 1 viagate 100 conn_gates 1
 set mn1_x 4.0
 set mn1_y [expr {$half + 4.6}]
-place sg13_lv_nmos mn1 $mn1_x $mn1_y w 1 l 0.13 nf 1 guard 1 viagate 100 conn_gates 1
+place sg13g2::sg13_lv_nmos mn1 $mn1_x $mn1_y w 1 l 0.13 nf 1 guard 1 viagate 100 conn_gates 1
 set rgc_x 6.6
 set rgc_y [expr {$half + 5.0}]
-place rppd rgc $rgc_x $rgc_y w 0.5 l 1.7 bar 0
+place sg13g2::rppd rgc $rgc_x $rgc_y w 0.5 l 1.7 bar 0
 
 # clamp drains and sources
 # PAD takes the upper half of every drain strip and CLAMP_SOURCE the lower half of
@@ -146,13 +126,6 @@ pin VSS2 metal1 [expr {$right - 0.6}] [expr {-$half - 0.67}] $right [expr {$half
 box values 0 [format %.3fum [expr {$half + 0.4}]] 1um [format %.3fum $gate_top]
 label gc c metal3
 
-# resistor marker
-# Magic writes no EXTBlock, without which the resistor is no device, so the
-# marker is added in a copy and only that copy becomes clamp.gds.
-gds write clamp_magic
-set python python3
-if {[info exists ::env(PYTHON_EXE)]} {
-    set python $::env(PYTHON_EXE)
-}
-exec $python [file join [file dirname [info script]] extblock.py] clamp_magic.gds clamp.gds
+# resistor marker, added in a copy that becomes clamp.gds
+write_marked clamp
 quit -noprompt

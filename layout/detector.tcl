@@ -2,19 +2,8 @@
 load detector
 units microns
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# A generator puts its cell's lower left corner at the box, so x y is the gate
-# centre less that corner's offset (dx dy) in the generated cell.
-proc place {device name x y dx dy args} {
-    box values [format %.3fum [expr {$x - $dx}]] [format %.3fum [expr {$y - $dy}]] \
-        [format %.3fum [expr {$x - $dx}]] [format %.3fum [expr {$y - $dy}]]
-    magic::gencell sg13g2::$device $name {*}$args
-    select clear
-}
+source [file join [file dirname [info script]] row.tcl]
+box 0 0 0 0
 
 proc flip {name} {
     select cell $name
@@ -22,16 +11,8 @@ proc flip {name} {
     select clear
 }
 
-proc via {type x y} {
+proc cut {type x y} {
     rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # Wells are tied by hand, because NW2 holds three devices on one tie and a guard
@@ -39,10 +20,12 @@ proc pin {name layer x1 y1 x2 y2} {
 set pmos {nf 1 guard 0 viagate 0 viasrc 0 viadrn 0 conn_gates 0}
 
 # NW2 row
+# The gates sit on y = 1.5, but place centres a cell by its outline, which is
+# uneven about the gate with a contact on one side only.
 # Drains face left as drawn, so Mw_pad is flipped to put its source beside Mp2's.
-place sg13_lv_pmos Mw_detect 1.5 1.5 0.715 0.555 w 0.3 l 0.13 {*}$pmos topc 1 botc 0
-place sg13_lv_pmos Mp2 3.075 1.5 1.18 0.555 w 0.2 l 1 {*}$pmos topc 1 botc 0
-place sg13_lv_pmos Mw_pad 4.65 1.5 0.715 0.555 w 0.3 l 0.13 {*}$pmos topc 1 botc 0
+place sg13g2::sg13_lv_pmos Mw_detect 1.5 1.435 w 0.3 l 0.13 {*}$pmos topc 1 botc 0
+place sg13g2::sg13_lv_pmos Mp2 3.075 1.41 w 0.2 l 1 {*}$pmos topc 1 botc 0
+place sg13g2::sg13_lv_pmos Mw_pad 4.65 1.435 w 0.3 l 0.13 {*}$pmos topc 1 botc 0
 flip Mw_pad
 rect nwell 0.7 0.2 5.45 1.9
 
@@ -58,8 +41,9 @@ rect metal1 1.625 1.325 2.485 1.485
 rect metal1 3.665 1.325 4.525 1.485
 
 # Mp3 in its own well
-# Flipped as well, so that its drain sits beside the well tie.
-place sg13_lv_pmos Mp3 4.025 4.5 0.715 0.775 w 1 l 0.13 {*}$pmos topc 0 botc 1
+# Flipped as well, so that its drain sits beside the well tie. Its gate sits
+# on y = 4.5.
+place sg13g2::sg13_lv_pmos Mp3 4.025 4.565 w 1 l 0.13 {*}$pmos topc 0 botc 1
 flip Mp3
 rect nwell 3.3 3.75 5.3 5.45
 rect nsd 4.7 4.095 5.0 5.095
@@ -78,26 +62,24 @@ rect metal1 4.52 1.695 4.78 4.165
 rect metal2 0.2 2.2 4.2 2.5
 rect metal2 0.2 2.8 6.29 3.1
 rect metal2 0.2 3.4 3.25 3.7
-via via1 1.5 2.35
-via via1 4.025 2.35
-via via1 2.055 2.95
-via via1 4.65 2.95
-via via1 3.075 3.55
+cut via1 1.5 2.35
+cut via1 4.025 2.35
+cut via1 2.055 2.95
+cut via1 4.65 2.95
+cut via1 3.075 3.55
 
 # VDD2_E up to the top plate
 rect metal3 5.78 2.75 6.18 3.15
 rect metal4 5.78 2.75 6.18 3.15
-via via2 5.98 2.95
-via via3 5.98 2.95
-via via4 5.98 2.95
+cut via2 5.98 2.95
+cut via3 5.98 2.95
+cut via4 5.98 2.95
 rect metal5 5.67 2.64 6.29 3.26
 rect via5 5.67 2.64 6.29 3.26
 rect metal6 5.2 2.1 8.0 3.8
 
 # timer capacitor
-box values 6.5um 0 6.5um 0
-magic::gencell sg13g2::cap_cmim Ce w 14.14 l 14.14
-select clear
+place sg13g2::cap_cmim Ce 14.17 7.67 w 14.14 l 14.14
 
 # substrate tie under the capacitor
 rect psd 7.5 5.0 9.5 5.3
@@ -107,10 +89,10 @@ rect metal2 8.25 4.9 8.75 5.4
 rect metal3 8.25 4.9 8.75 5.4
 rect metal4 8.25 4.9 8.75 5.4
 rect metal5 8.25 4.9 8.75 5.4
-via via1 8.5 5.15
-via via2 8.5 5.15
-via via3 8.5 5.15
-via via4 8.5 5.15
+cut via1 8.5 5.15
+cut via2 8.5 5.15
+cut via3 8.5 5.15
+cut via4 8.5 5.15
 
 # labels
 pin PAD metal2 0.2 2.2 0.6 2.5

@@ -1,5 +1,7 @@
 # Drawing procedures for blocks drawn as one row of devices under Metal3 tracks
 
+set row_dir [file dirname [info script]]
+
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -224,4 +226,25 @@ proc tag {name layer x y {port 0}} {
         port make
         select clear
     }
+}
+
+# label over a box, made a port
+proc pin {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# NAME.gds with the resistor markers
+# Magic writes no EXTBlock, without which a poly resistor is no device, so the
+# marker is added in a copy and only that copy becomes NAME.gds.
+proc write_marked {name} {
+    gds write ${name}_magic
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)]} {
+        set python $::env(PYTHON_EXE)
+    }
+    exec $python [file join $::row_dir extblock.py] ${name}_magic.gds $name.gds
 }
