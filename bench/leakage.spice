@@ -24,8 +24,10 @@ Rreset reset_source RST_N 50
 
 .control
 set num_threads=1
-save i(Vpad) v(xdut.xpad.vdd2_e)
-tran 2n 21u
+save i(Vpad)
+* Every current is read at the end of a flat stretch, where a 10 ns step
+* gives the same figures as 2 ns.
+tran 10n 21u
 
 * powered down, settled after 5 us at 1.32 V
 let down_current = 0

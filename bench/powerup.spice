@@ -28,7 +28,7 @@ Rreset reset_source RST_N 50
 
 .control
 set num_threads=1
-save v(xdut.xpad.vdd2_e) v(xdut.xpad.xclamp.gc) @r.xdut.xpad.rwire_source[i] @r.xdut.xpad.rwire_source_dd[i]
+save v(xdut.xpad.xmacro.vdd2_e) v(xdut.xpad.xmacro.xclamp_gc) @r.xdut.xpad.rwire_source[i] @r.xdut.xpad.rwire_source_dd[i]
 
 * The part starts empty with the pad at 0.6 V and VDD2 at 0 V. The pad's first
 * edge fires the clamp briefly, so the run waits until VDD2_E has followed the
@@ -38,8 +38,8 @@ tran 5n $&stop_time uic
 * state at the start of the ramp
 let vdd2_e_start = -1
 let gc_start = -1
-meas tran vdd2_e_start find v(xdut.xpad.vdd2_e) at=$&ramp_start
-meas tran gc_start find v(xdut.xpad.xclamp.gc) at=$&ramp_start
+meas tran vdd2_e_start find v(xdut.xpad.xmacro.vdd2_e) at=$&ramp_start
+meas tran gc_start find v(xdut.xpad.xmacro.xclamp_gc) at=$&ramp_start
 if vdd2_e_start > -1
   echo "vdd2_e_start_v = $&vdd2_e_start"
 end

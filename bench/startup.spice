@@ -17,8 +17,8 @@ Rin pad_source PAD 200
 Vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 Rclk clk_source CLK 50
 
-* reset released at 2 us
-Vreset reset_source 0 pwl(0 0 2u 0 2.0001u {vdd})
+* reset released at 1.2 us, 0.2 us after VDD2 is up
+Vreset reset_source 0 pwl(0 0 1.2u 0 1.2001u {vdd})
 Rreset reset_source RST_N 1k
 
 .control
@@ -26,7 +26,7 @@ set num_threads=1
 save v(clk) v(hold) v(bot) v(rst_n)
 
 * Every node starts empty, C_B included, as on a real power-up.
-tran 0.2n 3.8u uic
+tran 0.2n 3.0u uic
 
 * vectors for the post script
 let held = v(hold) - v(bot)

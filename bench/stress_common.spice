@@ -33,10 +33,11 @@ Rstress stress_source PAD 50
 
 .control
 set num_threads=1
-save v(PAD) v(VDD2) v(xdut.xpad.xclamp.gc) v(xdut.xpad.vdd2_e) v(xreference.gc) i(vreference_drain)
+save v(PAD) v(VDD2) v(xdut.xpad.xmacro.xclamp_gc) v(xreference.gc) i(vreference_drain)
 
-* Every node starts at 0 V, as on a discharged part.
-tran 2p 4n uic
+* Every node starts at 0 V, as on a discharged part. The run ends once the
+* pulse has fallen at 2.5 ns, after every peak and window measured below.
+tran 2p 2.6n uic
 
 * pad and VDD2 peaks, found by the post script
 * Mclamp_dd fires too and charges VDD2, which every device on VDD2 then sees.
@@ -47,7 +48,7 @@ write peak.raw pad_peak_v vdd2_peak_v
 * clamp gate
 * GC is judged from 0.2 ns after the pulse starts to the end of its flat top.
 let gc_low = -1
-meas tran gc_low min v(xdut.xpad.xclamp.gc) from=0.3n to=2.3n
+meas tran gc_low min v(xdut.xpad.xmacro.xclamp_gc) from=0.3n to=2.3n
 if gc_low > 0
   echo "gc_min_v = $&gc_low"
 end
@@ -68,7 +69,7 @@ end
 * VDD2_E rises with VDD2 through Mp3's source junction; this shows what is
 * left of Mp1's drive late in the pulse.
 let gc_late = -1
-meas tran gc_late min v(xdut.xpad.xclamp.gc) from=0.6n to=2.3n
+meas tran gc_late min v(xdut.xpad.xmacro.xclamp_gc) from=0.6n to=2.3n
 if gc_late > 0
   if gate_needed > 0
     let late_margin = gc_late - gate_needed

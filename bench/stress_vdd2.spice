@@ -29,10 +29,11 @@ Rstress stress_source PAD 50
 
 .control
 set num_threads=1
-save v(PAD) v(VSS2) v(xdut.xpad.xclamp_dd.gc) v(xreference.gc) i(vreference_drain)
+save v(PAD) v(VSS2) v(xdut.xpad.xmacro.xclamp_dd_gc) v(xreference.gc) i(vreference_drain)
 
-* Every node starts at 0 V, as on a discharged part.
-tran 2p 4n uic
+* Every node starts at 0 V, as on a discharged part, and the run ends once
+* the pulse has fallen at 2.5 ns.
+tran 2p 2.6n uic
 
 * pad and VSS2 peaks against VDD2, found by the post script
 let pad_peak_v = v(PAD)
@@ -41,7 +42,7 @@ write peak.raw pad_peak_v vss2_peak_v
 
 * timer margin of the pad-to-VDD2 clamp, as for the stress to VSS2
 let gc_low = -1
-meas tran gc_low min v(xdut.xpad.xclamp_dd.gc) from=0.3n to=2.3n
+meas tran gc_low min v(xdut.xpad.xmacro.xclamp_dd_gc) from=0.3n to=2.3n
 let reference_current = -i(vreference_drain)
 let gate_needed = -1
 meas tran gate_needed find v(xreference.gc) when reference_current=0.3 rise=last
@@ -55,7 +56,7 @@ end
 
 * clamp gate once the pad has settled
 let gc_late = -1
-meas tran gc_late min v(xdut.xpad.xclamp_dd.gc) from=0.6n to=2.3n
+meas tran gc_late min v(xdut.xpad.xmacro.xclamp_dd_gc) from=0.6n to=2.3n
 if gc_late > 0
   if gate_needed > 0
     let late_margin = gc_late - gate_needed
