@@ -30,6 +30,7 @@ NOTE_CHARACTERS_PER_INCH = 17
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "#000000", "ss_cold": "#1f5fbf", "ss_hot": "#c0392b", "ff_cold": "#17a589", "ff_hot": "#d68910"}
 DRAWN = ["clamp", "detector", "bootswitch", "phasegen", "holdarray"]
+MACRO_LEVEL = ["halo_macro", "phasegen"]
 RAMPS_US = [1, 10]
 LINEAR_BELOW_UA = 1e-4
 RON_INPUTS = [("ron_0p2_ohm", 0.2), ("ron_0p4_ohm", 0.4), ("ron_0p6_ohm", 0.6),
@@ -79,6 +80,10 @@ def netlist_label(folder):
     if not cells:
         raise MeasurementError(f"{path}: defines no subcircuit")
     extracted = set(re.findall(r"(?m)^\* (\S+), extracted by ", text))
+    # A whole-cell run takes the per-pad part as the one extracted macro, and the
+    # phase generator beside it.
+    if "halo_macro" in cells and set(MACRO_LEVEL) <= extracted:
+        return "extracted macro"
     if set(DRAWN) <= extracted:
         return "extracted blocks"
     drawn = [name for name in DRAWN if name in extracted]

@@ -36,6 +36,14 @@ EXTRACTED = """* The cells of bench test
 """
 
 SCHEMATIC = EXTRACTED.replace(", extracted by Magic", "")
+MACRO = """* The cells of bench test
+* phasegen, extracted by Magic
+.subckt phasegen CLK SAMPLE_EN PHI1 PHI1B PHI1E VDD2 VSS2
+.ends phasegen
+* halo_macro, extracted by Magic
+.subckt halo_macro PAD PAD_CLAMP CLAMP_SOURCE PAD_CLAMP_DD CLAMP_DD_SOURCE HOLD BOT PHI1 PHI1B PHI1E VDD2 VSS2
+.ends halo_macro
+"""
 
 STRESS_PEAKS = {"tt": 2.31, "ss_cold": 2.45, "ss_hot": 2.52, "ff_cold": 2.2, "ff_hot": 2.38}
 RON = {corner: [18.0 + index, 19.5 + index, 21.0 + index, 23.0 + index, 25.5 + index]
@@ -248,13 +256,15 @@ def test_switch_log_without_its_figures_fails(tmp_path, log, message):
 
 def test_netlist_labels(tmp_path):
     cases = {"core": EXTRACTED, "plain": SCHEMATIC,
-             "switch": SCHEMATIC.replace("* bootswitch\n", "* bootswitch, extracted by Magic\n")}
+             "switch": SCHEMATIC.replace("* bootswitch\n", "* bootswitch, extracted by Magic\n"),
+             "macro": MACRO, "macro_schematic": MACRO.replace("* halo_macro, extracted by Magic", "* halo_macro")}
     labels = {}
     for name, text in cases.items():
         (tmp_path / name).mkdir()
         (tmp_path / name / "cells.spice").write_text(text)
         labels[name] = plots.netlist_label(tmp_path / name)
-    assert labels == {"core": "extracted blocks", "plain": "schematic", "switch": "extracted bootswitch"}
+    assert labels == {"core": "extracted blocks", "plain": "schematic", "switch": "extracted bootswitch",
+                      "macro": "extracted macro", "macro_schematic": "extracted phasegen"}
 
 
 def test_source_commands():
