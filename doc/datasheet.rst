@@ -143,20 +143,20 @@ Every figure below was simulated at five corners: tt (1.2 V, 27 C), ss_cold
 Results
 -------
 
-Each figure comes from one run of ``make check`` on 2026-12-23 (revision
-403a8a6), which runs ``signoff run signoff/halo.toml`` over the five corners,
-and is the same run that the README's table names. "Extracted blocks" means
-all five analog blocks (the clamp, placed twice, the detector, the switch, the
-phase generator and the hold array) as extracted netlists (capacitance only),
-with the control logic as its
-synthesized netlist of standard cells, estimated wire loads on the nets
-between the blocks, and the stress-path metal as resistors at maximum sheet
-resistance. The pad capacitance is read with a 20 mV, 10 MHz tone on 0.6 V,
-with the clock stopped in each phase after six sampling periods, and in track
-it holds the sampling array and the CDAC. The release run of revision
-37268bc, where the per-pad part became one subcircuit, repeated these
-figures, except for an SFDR of 87.7 dB at tt and 71.3 dB at ss_cold and new
-mismatch draws.
+Each figure comes from one run of ``make check`` on 2026-12-24 (revision
+49e455b, the clean-clone run of ``.ci/run``), which runs ``signoff run
+signoff/halo.toml`` over the five corners, and is the same run that the
+README's table names. "Extracted macro" means that the per-pad part is the
+drawn macro extracted as one netlist (capacitance only: both clamps, the
+detector, the switch, the hold array and the wiring between them, with their
+couplings), with the stress-path metal as resistors between its pins, the
+phase generator as its extracted block, the control logic as its synthesized
+netlist of standard cells, and estimated wire loads of 10 fF on each phase
+between the phase generator and the macro. "Extracted blocks" marks the rows
+of the switch bench, which drives the extracted phase generator, switch and
+hold array as separate blocks without the macro. The pad capacitance is read
+with a 20 mV, 10 MHz tone on 0.6 V, with the clock stopped in each phase after
+six sampling periods, and in track it holds the sampling array and the CDAC.
 
 .. list-table::
    :header-rows: 1
@@ -169,24 +169,24 @@ mismatch draws.
      - Source
    * - SFDR, 0.8 Vpp at 31/64 fs, 64 samples
      - at least 60 dB (66 stretch)
-     - 87.4 dB
-     - 71.4 dB (ss_cold)
-     - extracted blocks
+     - 87.5 dB
+     - 71.2 dB (ss_cold)
+     - extracted macro
    * - Held gain
      - -1.0 to +0.2 dB
-     - -0.012 dB
-     - -0.016 dB (ss_hot) to -0.010 dB (ff_cold)
-     - extracted blocks
+     - -0.011 dB
+     - -0.016 dB (ss_hot) to -0.009 dB (ff_cold)
+     - extracted macro
    * - VDD2 current at 10 MS/s
      - at most 100 uA
-     - 12.2 uA
+     - 12.4 uA
      -
-     - extracted blocks
+     - extracted macro
    * - Start-up, samples after reset until settled
      - at most 8
      - 3
      - 3
-     - extracted blocks
+     - extracted macro
    * - M_S on-resistance at 0.6 V
      - at most 40 ohm
      - 17.3 ohm
@@ -199,89 +199,89 @@ mismatch draws.
      - extracted blocks
    * - Lowest BOT in hold
      - at least -50 mV
-     - -28 mV
-     - -33.6 mV (ss_hot)
-     - extracted blocks
+     - -28.7 mV
+     - -34.1 mV (ss_hot)
+     - extracted macro
    * - Pad capacitance at 10 MHz, clock stopped in track
      - at most 10 pF
-     - 7.25 pF
-     - 7.86 pF (ss_hot)
-     - extracted blocks
+     - 7.18 pF
+     - 7.80 pF (ss_hot)
+     - extracted macro
    * - Pad capacitance at 10 MHz, clock stopped in hold
      -
-     - 1.07 pF
-     - 1.08 pF (ss_hot)
-     - extracted blocks
+     - 1.02 pF
+     - 1.03 pF (ss_hot)
+     - extracted macro
    * - Sampling instant ahead of PHI1's fall
      - at least 0.15 ns
      - 0.41 ns
      - 0.26 ns (ff_cold)
-     - model fit on the extracted blocks
+     - model fit on the extracted macro
    * - Model against transistors, largest held difference
      - at most 3 mV
-     - 0.067 mV
-     - 0.19 mV (ss_hot)
-     - model against extracted blocks
+     - 0.066 mV
+     - 0.20 mV (ss_hot)
+     - model against the extracted macro
    * - Model SFDR at 31/64 fs
      -
-     - 88.9 dB
+     - 88.3 dB
      -
      - model
    * - Pad peak at 0.3 A, stress to VSS2
      - at most 3.0 V
      - 1.88 V
-     - 2.32 V (ss_hot)
-     - extracted blocks
+     - 2.33 V (ss_hot)
+     - extracted macro
    * - Pad peak at 0.5 A, stress to VSS2
      - at most 3.3 V (stretch)
      - 2.53 V
-     - 3.27 V (ss_hot)
-     - extracted blocks
+     - 3.28 V (ss_hot)
+     - extracted macro
    * - Pad peak against VDD2 at 0.3 A, stress to VDD2 (our own)
      - at most 3.0 V
      - 1.95 V
      - 2.19 V (ss_hot)
-     - extracted blocks
+     - extracted macro
    * - VDD2's peak in the 0.3 A stress to VSS2 (our own)
      - at most 3.0 V
      - 1.24 V
      - 1.59 V (ss_hot)
-     - extracted blocks
+     - extracted macro
    * - Clamp timer margin, stress to VSS2 (our own)
      - at least 0 V (open)
-     - +0.009 V
-     - -0.127 V (ss_hot)
-     - extracted blocks
+     - +0.008 V
+     - -0.128 V (ss_hot)
+     - extracted macro
    * - Mclamp_dd's timer margin, stress to VDD2 (our own)
      - at least 0 V (open)
-     - -0.136 V
-     - -0.257 V (ss_hot)
-     - extracted blocks
+     - -0.137 V
+     - -0.258 V (ss_hot)
+     - extracted macro
    * - Mclamp current at power-up, 1 and 10 us ramps
      - at most 50 uA
-     - 0.026 uA
+     - 0.027 uA
      - 2.3 uA (ff_hot, 1 us)
-     - extracted blocks
+     - extracted macro
    * - Mclamp_dd current at power-up, either direction (our own)
      - at most 50 uA
      - 0.59 uA
      - 2.3 uA (ff_hot)
-     - extracted blocks
+     - extracted macro
    * - Mclamp and Mclamp_dd current on a 1 us pad ramp, VDD2 off
      - at most 50 uA
-     - 0.24 uA each
+     - 0.25 uA each
      - 4.9 uA each (ff_hot)
-     - extracted blocks
+     - extracted macro
    * - Pad leakage at 125 C, VDD2 off
      - at most 10 uA
      - 2.14 uA
      - 8.53 uA (ff)
-     - extracted blocks
+     - extracted macro
    * - Pad leakage at 125 C, VDD2 on, pad 0 to 1.32 V
      - at most 10 uA
      - 1.12 uA
      - 4.60 uA (ff)
-     - extracted blocks
+     - extracted macro
    * - Largest Vgs or Vgd of the switch, phases and hold array
      - at most 1.65 V
      - 1.30 V
@@ -319,10 +319,13 @@ The two clamp timer margins stay open as well, with four recorded attempts
 
 The second clamp's drain doubles the clamp's junction capacitance on the pad,
 which shows in the pad's capacitance in hold (0.573 pF with one clamp, 1.07 pF
-now at tt). SFDR rose with it, from 79.8 to 87.4 dB at tt and from 69.7 to
-71.4 dB at ss_cold. The design review expected this: the junction capacitance
-falls as the pad rises, against the slope of M_S's Ron. No run separated the
-two effects.
+with two at tt while the wiring was estimated). SFDR rose with it, from 79.8
+to 87.4 dB at tt and from 69.7 to 71.4 dB at ss_cold. The design review
+expected this: the junction capacitance falls as the pad rises, against the
+slope of M_S's Ron. No run separated the two effects. With the macro
+extracted, the pad's wiring is 34 fF in place of the 60 fF estimate, the
+capacitance in hold is 1.02 pF at tt, and the SFDR is 87.5 dB at tt and
+71.2 dB at ss_cold (see Per-pad macro).
 
 Each drawn block also passes a configuration of its own (DRC, LVS,
 extraction and one row on the block alone, at tt and two extremes), in the
@@ -355,11 +358,17 @@ same run:
      - fraction of a HOLD step that BOT follows (at least 0.99)
      - 0.9948
      - 0.9942 (ss, 125 C, bcs capacitors)
+   * - halo_macro
+     - pad peak at 0.3 A, VDD2 floating, with the stress-path resistors (at
+       most 3.0 V)
+     - 1.88 V
+     - 2.34 V (ss_hot)
 
-The curves below are drawn by ``make plots`` from the run folders of the
-release run of revision 37268bc, so they show the extracted blocks, except the
-model's SFDR, which is the model's own sweep from the fit of that run. Each
-plot names its netlist and run in its footnote.
+The curves below are drawn by ``make plots`` from the run folders of the run
+named above (revision 49e455b), so the whole-cell curves show the extracted
+macro and the switch's Ron the extracted blocks, except the model's SFDR,
+which is the model's own sweep (``make model-sweep``) from the fit of that
+run. Each plot names its netlist and run in its footnote.
 
 Sampling
 ~~~~~~~~
@@ -393,13 +402,13 @@ track at five levels from 0.2 to 1.0 V, which gives tau from the step
 responses and the pedestal and droop from the held levels, and ramps it through
 the sampling instant at 11 mV/ns up and down, which places the sampling
 instant. The protection bench gives each clamp's static I-V and the detector's
-timer. tau at 0.6 V runs from 1.58 ns (ff_cold) to 2.12 ns (ss_hot), the
-sampling instant lies 0.20 to 0.42 ns after CLK's fall, and the pedestal is
-1.3 to 2.2 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
+timer. On the extracted macro, tau at 0.6 V runs from 1.56 ns (ff_cold) to
+2.11 ns (ss_hot), the sampling instant lies 0.20 to 0.42 ns after CLK's fall,
+and the pedestal is 1.4 to 2.3 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
 Sixteen samples of that tone fall on sixteen evenly spaced phases of the sine
 and meet its steepest slope within 11 degrees, at a third of the simulated
 time of the 64-sample record, which keeps CI within its budget. On it the
-model follows the transistors within 0.04 to 0.19 mV (ss_hot).
+model follows the transistors within 0.04 to 0.20 mV (ss_hot).
 
 The model is cheap enough to sweep what CI cannot afford. The plot below is
 the model's SFDR at tt over input frequency (0.8 Vpp) and over amplitude
@@ -441,8 +450,8 @@ VDD2 floats on 10 pF, both clamps fire, and Mclamp_dd charges VDD2 to 1.06 to
 1.59 V, which every device on VDD2 then sees. In the stress to VDD2, VDD2 is
 held at 0 V through 1 ohm, VSS2 is a node of its own on 10 pF, and the gate
 monitor sits from PAD to VDD2. Mclamp then fires into VSS2's capacitance, and
-VSS2 rises to 0.92 to 1.04 V, where Mclamp_dd's source junction clamps it. The
-pad stands 1.84 to 2.19 V above VDD2, and 1.84 to 1.95 V over ten mismatch
+VSS2 rises to 0.93 to 1.04 V, where Mclamp_dd's source junction clamps it. The
+pad stands 1.85 to 2.19 V above VDD2, and 1.84 to 1.95 V over ten mismatch
 samples at tt and at ff_cold.
 
 .. image:: plots/stress_pad.png
@@ -450,14 +459,14 @@ samples at tt and at ff_cold.
 The clamp timer margin compares the lowest gate from 0.2 ns into the pulse to
 the end of its flat top with the gate voltage at which the same corner's
 clamp carries 0.3 A at 2.4 V. With one clamp it was at least 0.138 V. With
-two it is -0.127 V at ss_hot, and the low point falls at the very start of the
+two it is -0.128 V at ss_hot (extracted macro), and the low point falls at the very start of the
 window. Mclamp_dd charges VDD2 during the pulse's rise, so the pad then stands
 about 0.24 V lower (hand runs with the clamp as its schematic), and Mclamp carries 0.25 A at about 1.8 V on its drain.
 From 0.5 ns into the pulse the margin is 0.13 to 0.19 V at every corner,
 so the rise of VDD2_E through Mp3's source junction as VDD2 climbs does not
 cut the timer short, and Mp3 keeps its well on VDD2_E. In the stress
 to VDD2, VDD2_E rides up with VSS2 to about 1.2 V and leaves Mp1_dd about
-0.8 V of drive (hand run, clamp as its schematic), and the margin is -0.086 to -0.257 V, while the pad stays at
+0.8 V of drive (hand run, clamp as its schematic), and the margin is -0.087 to -0.258 V, while the pad stays at
 least 0.8 V under its limit. The reference clamp has its bulk at its source,
 whereas Mclamp_dd's bulk sits on VSS2, 0.9 V above its source, so it needs
 less gate than the reference. Four attempts (a wider trigger PMOS, the
@@ -511,6 +520,9 @@ Layout
    * - phase buffer (differential version only)
      - 59.9 x 15.9 um
      - `phasebuf <plots/phasebuf_layout.png>`_
+   * - per-pad macro (both clamps, detector, switch, hold array)
+     - 228.5 x 80 um
+     - `halo_macro <plots/halo_macro_layout.png>`_
 
 Each block is one Magic script that places the kit's device generators. The
 clamp is one row of 100 fingers of 4 um, which share one gate bus fed by Mp1
@@ -539,6 +551,157 @@ lower edge.
    :width: 32%
 .. image:: plots/phasebuf_layout.png
    :width: 49%
+
+Per-pad macro
+~~~~~~~~~~~~~
+
+halo_macro is the per-pad part drawn as one cell, to be placed beside a bond
+pad: both clamps, the detector, the bootstrapped switch and the hold array,
+228.5 x 80 um (18280 um2). layout/halo_macro.tcl reads the four blocks from
+their own scripts' output and places them, the second clamp mirrored upside
+down above the first and the hold array mirrored sideways, then paints the
+straps between them, each a straight segment or an L. The bond pad lands at
+the left edge between the two clamps. The detector sits just right of the
+clamps, so VDD2_E is one Metal3 column of 26 um between the two clamps'
+trigger inputs, and the switch and the array follow to the right. HOLD and
+BOT leave at the right edge, away from the pad, with BOT in the lower corner
+away from PAD and the phases, and the phases
+enter at the bottom edge between the switch and the array, so that two
+macros mirrored about their bottom edge take equal phase routes. Both rails
+run the macro's whole width in Metal1, and over the clamps they are TopMetal1
+sheets 58 x 8 um for a clamp's 0.5 A for 2 ns.
+
+.. image:: plots/halo_macro_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where (um from the lower-left corner)
+   * - PAD
+     - TopMetal2
+     - left edge, landing 10 x 10 at y 35 to 45
+   * - PAD_CLAMP, PAD_CLAMP_DD
+     - TopMetal1
+     - each clamp's drain bus, 51.3 x 2 at y 26.7 and 51.3
+   * - CLAMP_SOURCE, CLAMP_DD_SOURCE
+     - TopMetal1
+     - each clamp's source bus, 51.3 x 2 at y 10 and 68
+   * - HOLD
+     - Metal5
+     - right edge, 4 um tall at y 44 to 48
+   * - BOT
+     - Metal3
+     - right edge, 0.3 um at y 12.4
+   * - PHI1, PHI1B, PHI1E
+     - Metal2
+     - bottom edge, 0.3 um at x 162.5, 164.0 and 165.5
+   * - VSS2, VDD2
+     - Metal1, with TopMetal1 over the clamps
+     - bottom and top edges, the whole width, 2 um tall
+
+Each clamp's drain bus and source are pins of their own, not joined to PAD or
+to a rail inside the macro. The extraction gives capacitance only, so a drawn
+strap would make its two ends one net; the stress path's metal therefore stays
+a resistor between the pins in the per-pad subcircuit, halo_pad, and the
+benches read each
+clamp's current in its own return resistor. The chip joins the pins with
+the integrator's straps, layout/halo_straps.tcl, which ``make layout`` draws
+over the macro and which are not part of the signed-off macro: two TopMetal2
+sheets of 54.6 x 20 um from the landing over the drain buses, with TopVia2 on
+each bus, and TopMetal1 fills from each source bus to its rail. A hand run of
+the kit's DRC deck over the straps and the macro was clean (see Design
+failures, A strap sheet wider than the TopMetal2 slit rule). The macro's top
+cell also labels VDD2_E and both clamps' gates (vdd2_e, xclamp_gc and
+xclamp_dd_gc, in Metal3), which the stress, power-up and pad-ramp decks probe.
+
+The resistors take the Process Specification's maximum sheet resistance of
+each metal, with the metal's temperature coefficient of 3.5e-3 /K, and the
+route from the bond pad and to the chip's rails is an estimate beyond the
+pins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Route estimate
+     - Integrator's strap
+     - Clamp's own bus and strips
+     - At 27 C
+   * - Rwire_pad, Rwire_pad_dd (PAD to each drain bus)
+     - 0.45 ohm
+     - 0.0091 ohm, TopMetal2, 0.63 squares
+     - 0.0065 ohm
+     - 0.466 ohm
+   * - Rwire_source, Rwire_source_dd (source bus to VSS2, to VDD2)
+     - 0.22 ohm
+     - 0.0008 ohm, TopMetal1, 0.039 squares
+     - 0.0023 ohm
+     - 0.223 ohm
+
+signoff/halo_macro.toml checks the macro alone: DRC, LVS, extraction and
+three rows at tt, ss_hot and ff_cold. The macro's bench drives the per-pad
+part (the macro with its resistors) with the 0.3 A pulse of the stress rows,
+phases held low and VDD2 floating on 10 pF. A second bench holds HOLD at
+0.6 V and BOT at 0 V through ideal sources, with the switch held open, and
+ramps the pad by 0.8 V in 100 ns, so that the current into each source gives
+PAD's coupling to it; the third is the hold array's own BOT-follow bench on
+the macro. Every figure below is from the extracted macro, in the run named
+under Results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Pad peak at 0.3 A, VDD2 floating (at most 3.0 V)
+     - 1.88 V
+     - 2.34 V
+     - 1.64 V
+   * - BOT's share of a HOLD step, switch open (at least 0.99)
+     - 0.9942
+     - 0.9947
+     - 0.9936
+   * - PAD's coupling to HOLD in hold (at most 75 fF, our own)
+     - 8.43 fF
+     - 8.43 fF
+     - 8.43 fF
+   * - PAD's coupling to BOT in hold
+     - 0 fF
+     - 0 fF
+     - 0 fF
+   * - Rwire_pad, read in the pulse's flat top
+     - 0.466 ohm
+     - 0.626 ohm
+     - 0.357 ohm
+   * - Rwire_source, read in the pulse's flat top
+     - 0.223 ohm
+     - 0.299 ohm
+     - 0.171 ohm
+
+In hold BOT follows HOLD by 0.994, so PAD's coupling onto HOLD reaches the
+held difference only 0.6% at a time: 75 fF and a 0.8 V pad swing would move it
+by 0.12 mV, a tenth of an LSB of 10 bits over 1.2 V. The extraction has no
+capacitor between PAD and BOT at all, since BOT leaves the array at the far
+corner, so the bench's figure is 0 to within 1e-12 fF. In the macro, PAD
+carries 34 fF of extracted wiring (14 fF of it to VSS2 and 8.4 fF to HOLD),
+HOLD 68 fF and BOT 17 fF, which replace the estimates of 60 fF on PAD and
+20 fF on HOLD and on BOT that the cell carried while its blocks were joined
+by a schematic. The pad's capacitance of the whole cell at 10 MHz is
+7.18 pF in track and 1.02 pF in hold at tt (7.80 and 1.03 pF at ss_hot),
+against 7.25 and 1.07 pF at tt with the estimates.
+
+Against the last run with the blocks joined by a schematic (revision
+403a8a6), the pad peak at 0.3 A rose from 2.32 to 2.33 V at ss_hot, and at
+0.5 A from 3.27 to 3.28 V (the design review of the macro's plan quoted 2.37
+and 3.23 V). The pad resistor rose from 0.457 to 0.466 ohm and the source
+resistor from 0.222 to 0.223 ohm with the drawn straps, which at 0.3 A and
+125 C adds about 4 mV, and the pad's wiring is now extracted, not estimated;
+no run separated the two. The 0.5 A figure stays 0.02 V under the stretch
+row's 3.3 V.
 
 Differential version
 --------------------
@@ -589,10 +752,11 @@ skew to 1.25 ns and is caught by that row.
 The differential bench drives 0.8 Vpp on each pad in antiphase around 0.6 V
 (1.6 Vpp differential), each through 200 ohm, with a 2 pF CDAC on each side,
 and records 32 coherent samples at 15/32 fs after eight discarded ones. Each
-figure below comes from ``signoff run signoff/halo_diff.toml`` on revision
-37268bc (2026-12-23), with every analog block extracted, the clamp four
-times, and the logic as its netlist of standard cells. The phase gaps are
-read at the buffer's outputs over the whole record, at both sides.
+figure below comes from ``signoff run signoff/halo_diff.toml`` in the run of
+``make check`` named under Results (revision 49e455b), with each side's
+per-pad part as the extracted macro, the phase generator and the phase
+buffer extracted, and the logic as its netlist of standard cells. The phase
+gaps are read at the buffer's outputs over the whole record, at both sides.
 
 .. list-table::
    :header-rows: 1
@@ -607,55 +771,62 @@ read at the buffer's outputs over the whole record, at both sides.
      - ff_hot
    * - Differential SFDR
      - at least 80 dB (90 stretch)
-     - 100.2 dB
-     - 92.7 dB
-     - 95.5 dB
-     - 103.3 dB
-     - 99.0 dB
+     - 100.3 dB
+     - 96.3 dB
+     - 90.8 dB
+     - 100.5 dB
+     - 97.2 dB
    * - HD2 of the difference
      -
-     - -116.7 dBc
-     - -100.1 dBc
-     - -111.9 dBc
-     - -112.0 dBc
-     - -113.8 dBc
+     - -115.7 dBc
+     - -101.2 dBc
+     - -106.4 dBc
+     - -112.4 dBc
+     - -118.0 dBc
    * - HD2 of one side
      -
-     - -87.4 dBc
-     - -71.1 dBc
+     - -87.3 dBc
+     - -71.2 dBc
      - -74.6 dBc
-     - -90.7 dBc
-     - -83.5 dBc
+     - -90.8 dBc
+     - -83.4 dBc
    * - Held gain
      - -1.0 to +0.2 dB
      - -0.011 dB
-     - -0.014 dB
+     - -0.013 dB
      - -0.015 dB
      - -0.009 dB
-     - -0.015 dB
+     - -0.014 dB
    * - VDD2 current of the pair
      - at most 100 uA at tt
-     - 22.7 uA
-     - 20.3 uA
+     - 23.1 uA
      - 20.7 uA
-     - 25.0 uA
-     - 27.4 uA
+     - 21.1 uA
+     - 25.4 uA
+     - 27.9 uA
    * - Early gap, smallest of both sides
      - at least 0.15 ns
      - 0.38 ns
-     - 0.49 ns
-     - 0.62 ns
+     - 0.50 ns
+     - 0.63 ns
      - 0.25 ns
      - 0.34 ns
    * - Overlap gap, smallest of both sides
      - at least 0.15 ns
      - 0.83 ns
      - 1.22 ns
-     - 1.38 ns
+     - 1.37 ns
      - 0.53 ns
      - 0.66 ns
 
 The largest spur of the difference is the third harmonic at every corner.
+With the macro extracted in place of the blocks joined by a schematic with
+estimated wiring (release run of revision 37268bc), the differential SFDR
+moved from 95.5 to 90.8 dB at ss_hot and from 92.7 to 96.3 dB at ss_cold,
+both through the third harmonic, while each side's HD2 stayed within 0.2 dB.
+The pad's wiring fell from the 60 fF estimate to 34 fF and HOLD's rose from
+the 20 fF estimate to 68 fF extracted; no run separated the two effects. The
+ss_hot figure stays 0.8 dB over the stretch row's 90 dB.
 Note that the two sides of these runs are the same netlist, so the HD2 left
 in the difference is the simulator's, not the design's. The spread between
 real sides is shown by the mismatch run below.
@@ -664,11 +835,12 @@ real sides is shown by the mismatch run below.
 
 The spread between the sides is shown by ``make diff-mismatch``, which runs
 the differential bench at ss_cold under ten fixed-seed mismatch samples
-outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-23 on
-revision d88f311, whose circuits are those of 37268bc, and every sample met 80
-dB. Each side's own HD2 stays at -71.2 to -71.8 dBc, while the difference
-keeps it 100.6 dB or more below the fundamental, so the third harmonic stays
-the largest spur.
+outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-24 on
+revision 837e44d, whose circuits and benches are those of 49e455b, with each
+side's per-pad part as the extracted macro, and every sample met 80 dB. Each
+side's own HD2 stays at -71.1 to -71.4 dBc, while the difference keeps it
+100.8 dB or more below the fundamental, so the third harmonic stays the
+largest spur.
 
 .. list-table::
    :header-rows: 1
@@ -677,35 +849,35 @@ the largest spur.
      - Differential SFDR
      - HD2 of the difference
    * - 1
-     - 93.39 dB
-     - -110.5 dBc
+     - 94.37 dB
+     - -104.9 dBc
    * - 2
-     - 96.49 dB
-     - -111.2 dBc
+     - 92.38 dB
+     - -105.3 dBc
    * - 3
-     - 96.16 dB
-     - -104.1 dBc
+     - 93.45 dB
+     - -105.3 dBc
    * - 4
-     - 92.53 dB
-     - -106.6 dBc
+     - 92.22 dB
+     - -109.5 dBc
    * - 5
-     - 93.98 dB
-     - -108.1 dBc
+     - 91.65 dB
+     - -106.8 dBc
    * - 6
-     - 93.68 dB
-     - -112.7 dBc
+     - 95.75 dB
+     - -107.3 dBc
    * - 7
-     - 91.98 dB
-     - -113.4 dBc
+     - 93.69 dB
+     - -116.5 dBc
    * - 8
-     - 93.63 dB
-     - -100.6 dBc
+     - 93.00 dB
+     - -100.8 dBc
    * - 9
-     - 94.93 dB
-     - -132.7 dBc
+     - 92.72 dB
+     - -103.0 dBc
    * - 10
-     - 93.14 dB
-     - -109.4 dBc
+     - 95.26 dB
+     - -109.3 dBc
 
 Why the sizes moved
 -------------------
@@ -734,7 +906,7 @@ bench or a hand case showed it short.
    * - Mclamp
      - about 400 um
      - 400 um in 4 um fingers
-     - The width is kept for the 0.5 A stretch row (3.27 V at ss_hot against
+     - The width is kept for the 0.5 A stretch row (3.28 V at ss_hot against
        3.3 V). With the second clamp, the two off-currents in 8 um fingers
        gave 10.6 uA of leakage at ff_hot (hand run, clamp as its
        schematic). The kit's model leaks less per um in
@@ -799,21 +971,24 @@ Not simulated
 - The n-well-to-substrate junctions of the VDD2 wells, which the MOS models
   leave out. In the stress to VDD2 they would clamp VSS2 to VDD2 beside
   Mclamp_dd's source junction.
-- The second clamp as a drawn pair with the first. Both instances are the
-  extracted clamp cell, with the same metal resistors, and no coupling
-  between them is extracted.
+- The resistance of drawn metal. The extraction gives capacitance only, so
+  the stress path's metal is a resistor between the macro's pins, from the
+  drawn squares at maximum sheet resistance plus a route estimate, and the
+  two clamps' buses are taken to be the same; the couplings between the two
+  clamps and the other blocks of the macro are extracted.
 - Noise. ngspice's devices are silent in transient and it has no periodic
   noise analysis. The sampled kT/C noise, about 37 uV rms on the 3 pF between
   HOLD and BOT at 27 C, is a hand estimate.
 - The control logic is simulated as its synthesized netlist of the kit's
-  standard cells, not as its routed layout, and the nets between the blocks
-  carry estimated wire loads (60 fF on PAD, 20 fF on HOLD and BOT, 10 fF on
-  each phase).
+  standard cells, not as its routed layout, and the phases between the phase
+  generator and the macro carry estimated wire loads of 10 fF each. PAD,
+  HOLD and BOT are wired inside the macro and extracted with it.
 - Mismatch beyond the fixed-seed runs of ten samples on the stress, power-up,
   clamp timer and phase rows, and the differential SFDR's ten samples at
   ss_cold.
 - The differential version's arrangement. halo_diff is a schematic of two
-  per-pad parts, the phase generator, the phase buffer and the logic, with
+  per-pad parts (each the extracted macro with its resistors), the phase
+  generator, the phase buffer and the logic, with
   estimated phase routes (5 fF from the phase generator to the buffer, 10 fF
   from the buffer to each side), and no coupling between the two sides is
   extracted.

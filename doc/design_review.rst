@@ -8,14 +8,17 @@ added the cases R1 to R5, and building the cell added O1. Before the core was
 drawn, one more reviewer read the plan of the drawn core and of the model and
 found 14 to 18. The plan beyond the specification was read by one more
 reviewer before the phase generator and the hold array were drawn, and found
-19 to 22.
+19 to 22. The plan of the per-pad macro was read by one more reviewer before
+it was drawn, and found 23 to 27.
 
-All five analog blocks are now drawn, and every run of the whole cell
-simulates their extracted netlists (capacitance only), with the control logic
-as its synthesized netlist of standard cells and estimated wire loads on the
-nets between the blocks. The matched pad-to-VDD2 clamp is built, as a second
-instance of the drawn clamp, and so is the differential version, with two
-per-pad parts and a drawn phase buffer. Each number in the "Result" column
+All five analog blocks are now drawn, and the per-pad part (both clamps, the
+detector, the switch and the hold array) is drawn as one macro. Every run of
+the whole cell simulates the macro and the phase generator as extracted
+netlists (capacitance only), with the control logic as its synthesized
+netlist of standard cells and estimated wire loads on the phases. The matched
+pad-to-VDD2 clamp is built, as a second instance of the drawn clamp, and so
+is the differential version, with two per-pad parts and a drawn phase
+buffer. Each number in the "Result" column
 comes from the run named in the section Runs, unless the entry says
 otherwise.
 
@@ -338,7 +341,9 @@ Findings
        signoff/pending (ci_budget). The differential
        mismatch run is ``make diff-mismatch``, ten samples at ss_cold, which
        gave 91.98 to 96.49 dB (at least 80) on 2026-12-23, with the HD2 of the
-       difference 100.6 dB or more below the fundamental
+       difference 100.6 dB or more below the fundamental, and 91.65 to
+       95.75 dB, with the HD2 100.8 dB or more below, on 2026-12-24 with the
+       macro extracted (revision 837e44d)
    * - 22
      - In the stress to VDD2, C_E returns to VSS2, which rises 0.8 to 1.1 V,
        so VDD2_E starts near 1.2 V and Mp1 keeps only 0.1 to 0.2 V over the
@@ -353,6 +358,91 @@ Findings
        sits on VSS2, 0.9 V above it. Four recorded attempts did not close it
        (doc/attempts, timer_margin_1 to 4), and the row is open in
        signoff/pending (clamp_dd_timer)
+   * - 23
+     - Extraction gives capacitance only, so drawn metal is one net. A PAD
+       bus over both clamps and source straps to the rails would leave the
+       stress-path resistors no nodes: the pad peak would lose up to
+       0.3 A x 0.93 ohm, the macro's LVS would fail on the resistors, and
+       Mclamp's current could only be read in the VSS2 pin.
+     - serious
+     - Each clamp's drain bus and source are pins of their own; the
+       resistors stay in the per-pad subcircuit between the macro's pins; the
+       integrator's straps are a separate script, not signed off.
+     - the macro's LVS; stress and stress_strong against the earlier
+       figures; powerup and pad_ramp reading each clamp's return resistor
+     - The macro's LVS matches with the four clamp pins (signoff/halo_macro.toml).
+       The pad peak at ss_hot is 2.327 V at 0.3 A and 3.276 V at 0.5 A,
+       against 2.32 and 3.27 V in the last run with the blocks joined by a
+       schematic (revision 403a8a6) and 2.37 and 3.23 V that the plan
+       quoted; the pad resistor rose from 0.457 to 0.466 ohm with the drawn
+       straps. powerup and pad_ramp read 2.3 and 4.9 uA at worst in each
+       clamp's own return resistor
+   * - 24
+     - The hold-phase fault edited a line that the macro's schematic holds,
+       which is only the LVS reference once the macro is drawn; the
+       detector-well fault rebuilt detector.gds but not the macro's GDS; and
+       under a layout fault signoff probes only nets labelled in the top
+       cell, so the stress deck's gate probe would void the run.
+     - serious
+     - The hold-phase fault is planted on halo_pad, above the macro; the
+       macro's GDS depends on the blocks' GDS files in the Makefile; both
+       clamp gates and VDD2_E are labelled in the macro's top cell.
+     - the faults check of halo.toml
+     - All four faults of signoff/halo.toml failed their rows as figures:
+       hold_phase took sample_lead to 0.0093 ns (at least 0.15),
+       detector_well took the pad peak to 6.82 V (at most 3.0), and
+       clamp_dd_source took the pad peak in the stress to VDD2 to 3.53 V;
+       valid_early gave 4 failed checks of the logic bench
+   * - 25
+     - Magic drops the EXTBlock layer around the clamps' poly resistors when
+       it writes a GDS, so a macro written by Magic would lose both 1 kohm
+       gate hold-downs.
+     - minor
+     - The macro's GDS passes through layout/extblock.py, as clamp.gds does.
+     - the macro's LVS; pad_ramp on the macro
+     - LVS matches with both hold-down resistors, and the 1 us pad ramp with
+       VDD2 off draws 4.9 uA at worst (ff_hot) in each clamp (at most 50)
+   * - 26
+     - Listing the macro in place of the four blocks would turn the block
+       decks (the switch bench, the model's protection and switch benches,
+       the stress deck's reference clamp) into schematics without their
+       wiring, with no note.
+     - serious
+     - The macro is listed beside the four blocks, each with its layout key;
+       whole-cell decks take the macro, block decks keep their blocks'
+       extractions; the model bench's list of cells follows.
+     - the switch rows against the earlier figures; the netlists in each run
+       folder
+     - The switch rows gave the earlier figures to the printed digit (Ron
+       26.8 ohm at ss_hot, its change 8.95 ohm at ss_cold, device_stress
+       1.442 V, bootstrap_stress 1.0225). Every run folder at tt of
+       signoff/halo.toml names each cell in its netlist as extracted by
+       Magic: the switch bench has the phase generator, the switch and the
+       array, the stress bench the clamp (its reference) and the macro, and
+       the model bench all six
+   * - 27
+     - The macro's own configuration was left out of the CI budget, which
+       was already over on the slower machine.
+     - minor
+     - Counted; the whole-cell records win the time back.
+     - CI wall time and CPU time recorded with the landing
+     - The macro's configuration took 1.5 CPU-minutes alone (DRC 7 s, LVS
+       2 s). The stress records now end once the pulse has fallen (2.6 ns in
+       place of 4 ns), the leakage record takes a 10 ns step, the pad ramp
+       starts at once and stops 0.31 us after the ramp, and the start-up
+       record releases reset 0.2 us after VDD2 is up; each gave the earlier
+       figures in a hand run at its row's worst corner (tt for start-up,
+       which gives 3 samples at every corner), and the full run moved only
+       the 10 us pad ramp's current at the cold corners, from 0.0245 to
+       0.0222 uA. ``make check`` runs the differential record beside the
+       other configurations. The clean-clone run of ``.ci/run`` on 49e455b
+       took 28 min 56 s and 191.6 CPU-minutes on 8 cores, against 217 and
+       262 before, and a second one on 94a2a26 (documents only) took
+       31 min 14 s and 206.2 with the same figures, and a third on 3d7b949
+       27 min 24 s and 182.2, again with the same figures. That leaves no
+       headroom
+       for a slower machine; the budget stays open in signoff/pending
+       (ci_budget)
 
 Runs
 ----
@@ -370,6 +460,12 @@ at ss_cold, with the same devices in the new hierarchy, and the mismatch rows
 drew new samples. The hand runs are ngspice runs of the project's own decks
 with the one change that the entry names, made while the blocks were being
 built, so a later change of another block can have moved them slightly.
+
+The results of findings 23 to 27 come from the clean-clone run of ``.ci/run``
+(``make check``) on revision 49e455b on 2026-12-24, where every whole-cell run
+takes the per-pad part as the extracted macro. That run's figures for every
+row are in the datasheet (Results, and Per-pad macro for what moved); the
+entries above keep the figures of the runs that they name.
 
 Crossings
 ---------

@@ -341,3 +341,46 @@ runs shared the machine, so it saved nothing that we could see, and the KLU
 solver took 1 min 17 s against 1 min 7 s on the first 1.5 us. Only the pad-capacitance bench, which has no fast edge after
 its start, now runs with a 0.5 ns step, at half its time and within 0.05% of
 its figures.
+
+With the macro, the same step was tried once more on the sampling record,
+each run alone on an otherwise idle machine (hand runs of ``signoff sim
+signoff/halo.toml sample --corner tt,ss_cold`` on revision 837e44d, two cores).
+A 0.5 ns step took 12.1 CPU-minutes for the two corners against 15.0, 19%
+less, and moved the SFDR from 87.46 to 87.12 dB at tt and from 71.17 to
+71.19 dB at ss_cold, and the VDD2 current from 12.42 to 12.39 uA. A figure
+that moves with the step is a figure of the integration as much as of the
+circuit, so the record keeps its 0.2 ns step.
+
+The power-up record waits 10 us with the pad at 0.6 V before VDD2 ramps. A
+wait of 3 us (hand run at ff_hot, both ramps) gave the same Mclamp peaks but
+took Mclamp_dd's from 2.30 to 1.78 uA (1 us ramp) and 2.25 uA (10 us ramp),
+since its off-current is still rising at 3 us, so the record keeps its 10 us.
+
+A Metal3 island on the detector's VDD2 drop
+-------------------------------------------
+In the per-pad macro, the detector's VDD2 pin is taken up to a Metal4 strap
+to the top rail through a via stack. The first macro failed M3.d (Metal3 area
+at least 0.144 um2) in the kit's DRC deck, because the stack's Metal3 landing
+was only the via's enclosure. The landing is now a Metal3 pad of the area the
+rule asks for, and the macro is clean.
+
+A strap sheet wider than the TopMetal2 slit rule
+------------------------------------------------
+The integrator's straps first joined the pad landing to both clamps' drain
+buses with one TopMetal2 sheet across both buses and the landing between
+them. A hand DRC run of
+the straps over the macro failed Slt.c.TM2, which asks for slits in TopMetal2
+wider than 30 um. The sheet is now two sheets 20 um tall, one over each
+clamp's bus, each touching the pad landing, and the hand run was clean. The
+straps are not signed off, so this run is not repeated in CI.
+
+Clamp gate probes lost in the flat macro
+----------------------------------------
+The stress decks read each clamp's gate as xdut.xpad.xclamp.gc, a net inside
+the clamp's subcircuit. With the macro extracted as one flat netlist that
+name no longer exists: signoff names the nets of a drawn cell by the labels
+in its top cell, and the clamps' gates were labelled only inside the clamp
+cell. Both clamps' gates and VDD2_E are now labelled in the macro's top cell
+(xclamp_gc, xclamp_dd_gc, vdd2_e), and the decks probe
+xdut.xpad.xmacro.xclamp_gc and its like, which the whole-cell runs always
+take from the extracted macro.

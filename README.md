@@ -33,6 +33,23 @@ comparator.
 
 The clamps, the detector, the switch, the hold array and the stress-path
 resistors form the per-pad part, halo_pad, which both versions instantiate.
+Its devices are drawn as one macro, halo_macro (228.5 x 80 um), to be placed
+beside a bond pad, and the resistors stand for the stress path's metal
+between the macro's pins, which the chip joins with the integrator's straps
+(layout/halo_straps.tcl):
+
+```
+        VDD2 ═══════════════════════ top edge, Metal1 (TopMetal1 over the clamps)
+        ┌──────────────┬──────────┬─────────────┬─────────────────┐
+        │ clamp_dd     │          │             │                 │
+        │ (mirrored)   │          │             │                 │
+  PAD ──┤ landing,     │ detector │ bootswitch  │ holdarray       ├── HOLD (Metal5)
+        │ TopMetal2    │          │ M_S, C_B    │ C_H, C_CM, Mb   │
+        │ clamp        │          │             │                 ├── BOT (Metal3)
+        └──────────────┴──────────┴─────────────┴─┬──┬──┬─────────┘
+        VSS2 ═══════════════ bottom edge         PHI1 PHI1B PHI1E (Metal2)
+```
+
 In halo_diff the phase buffer drives each side's phases through a matched
 driver:
 
@@ -52,57 +69,54 @@ driver:
 
 ## Results
 
-The figures come from one run of `make check` (2026-12-23) on revision
-403a8a6, which runs `signoff run` on every configuration in signoff/ over the
-five corners (tt 1.2 V 27 C; ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and
-125 C). All five analog blocks (the clamp, the detector, the bootstrapped
-switch, the phase generator and the hold array) are drawn, and every
-whole-cell row simulates their extracted netlists (capacitance only), with
-the clamp placed twice. The control logic is simulated as its synthesized
-netlist of standard cells, and the nets between the blocks carry estimated
-wire loads. The metal of the stress path is resistors in the top level (route
-estimate plus the clamp's drawn buses at maximum sheet resistance), one pair
-for each clamp. Stress figures are channel conduction only, because the models
+The figures come from one run of `make check` (2026-12-24), the clean-clone
+run of `.ci/run` on revision 49e455b, which runs `signoff run` on every
+configuration in signoff/ over the five corners (tt 1.2 V 27 C; ss 1.08 V at
+-40 and 125 C; ff 1.32 V at -40 and 125 C). Every whole-cell row simulates
+the per-pad part as the drawn macro extracted as one netlist (capacitance
+only, with the couplings between its blocks), the phase generator as its
+extracted block, the control logic as its synthesized netlist of standard
+cells, and 10 fF of estimated wiring on each phase. The metal of the stress
+path is resistors between the macro's pins (route estimate plus the drawn
+squares at maximum sheet resistance), one pair for each clamp. The switch's
+rows come from its own bench on the extracted phase generator, switch and
+hold array. Stress figures are channel conduction only, because the models
 have no parasitic npn, and are extrapolations beyond the 1.5 V to which the
-cards are fitted. The release run of revision 37268bc, where the per-pad
-part became one subcircuit for the differential version, repeated these
-figures, except for an SFDR of 87.7 dB at tt and 71.3 dB at ss_cold and new
-mismatch draws. The [datasheet](doc/datasheet.rst) has the full table, the
+cards are fitted. The [datasheet](doc/datasheet.rst) has the full table, the
 plots and what was not simulated.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 87.4 dB | 71.4 dB (ss_cold) |
-| Held gain | -1.0 to +0.2 dB | -0.012 dB | -0.016 dB (ss_hot) to -0.010 dB (ff_cold) |
-| VDD2 current at 10 MS/s | at most 100 uA | 12.2 uA | |
+| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 87.5 dB | 71.2 dB (ss_cold) |
+| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.016 dB (ss_hot) to -0.009 dB (ff_cold) |
+| VDD2 current at 10 MS/s | at most 100 uA | 12.4 uA | |
 | Start-up, samples after reset | at most 8 | 3 | 3 |
-| Pad peak, 0.3 A stress to VSS2 | at most 3.0 V | 1.88 V | 2.32 V (ss_hot) |
-| Pad peak, 0.5 A stress to VSS2 | at most 3.3 V (stretch) | 2.53 V | 3.27 V (ss_hot) |
+| Pad peak, 0.3 A stress to VSS2 | at most 3.0 V | 1.88 V | 2.33 V (ss_hot) |
+| Pad peak, 0.5 A stress to VSS2 | at most 3.3 V (stretch) | 2.53 V | 3.28 V (ss_hot) |
 | Pad peak against VDD2, 0.3 A stress to VDD2 (our own) | at most 3.0 V | 1.95 V | 2.19 V (ss_hot) |
 | VDD2's peak in the 0.3 A stress to VSS2 (our own) | at most 3.0 V | 1.24 V | 1.59 V (ss_hot) |
 | Peak clamp current at power-up, Mclamp / Mclamp_dd | at most 50 uA | 0.03 / 0.59 uA | 2.3 / 2.3 uA (ff_hot) |
 | Pad leakage at 125 C, VDD2 off / on | at most 10 uA | 2.1 / 1.1 uA | 8.5 / 4.6 uA (ff) |
-| Pad capacitance at 10 MHz, track / hold | at most 10 pF in track | 7.25 / 1.07 pF | 7.86 / 1.08 pF (ss_hot) |
-| Model against transistors, largest held difference | at most 3 mV | 0.067 mV | 0.19 mV (ss_hot) |
+| Pad capacitance at 10 MHz, track / hold | at most 10 pF in track | 7.18 / 1.02 pF | 7.80 / 1.03 pF (ss_hot) |
+| Model against transistors, largest held difference | at most 3 mV | 0.066 mV | 0.20 mV (ss_hot) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
 | Routed logic, setup / hold slack, slow and fast, 5% derate | at least 0 ns | | 9.48 / 0.128 ns |
 | Routed logic, detailed-route violations | 0 | | 0 |
-| Lowest BOT in hold | at least -50 mV | -28 mV | -33.6 mV (ss_hot) |
+| Lowest BOT in hold | at least -50 mV | -28.7 mV | -34.1 mV (ss_hot) |
 | Largest gate voltage of any switch, phase or hold device | at most 1.65 V | 1.30 V | 1.44 V (ff_hot) |
 | Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open, out of reach) | 1.018 | 1.0225 (ss_cold) |
-| Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open) | +0.009 / -0.136 V | -0.127 / -0.257 V (ss_hot) |
+| Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open) | +0.008 / -0.137 V | -0.128 / -0.258 V (ss_hot) |
 
 The model figure compares the fitted real-number model with the extracted
-blocks on 16 samples at 7/16 fs at each corner. The pad capacitance is read
+macro on 16 samples at 7/16 fs at each corner. The pad capacitance is read
 with a 10 MHz tone and the clock stopped in each phase, and in track it holds
 the sampling array and the 2 pF CDAC. The logic figures come from Icarus (RTL
-with the model) and from the kit's OpenROAD flow. The drawn blocks each pass
-their own configuration (DRC, LVS, extraction and one row on the block alone
-at tt and two extremes, on the extracted layout). The phase buffer's figure
-comes from the release run of revision 37268bc, the others from the run
-above:
+with the model) and from the kit's OpenROAD flow. The drawn blocks and the
+macro each pass their own configuration (DRC, LVS, extraction and rows on
+the cell alone at tt and two extremes, on the extracted layout), in the same
+run:
 
-| Block | Size | Row on the block alone | Worst (corner) |
+| Cell | Size | Row on the cell alone | Worst (corner) |
 |---|---|---|---|
 | clamp | 53.9 x 18.7 um | pad peak at 0.3 A, Mp1 driving GC (at most 3.0 V) | 2.13 V (ss_hot) |
 | detector | 21.6 x 15.3 um | VDD2_E 2 ns after a 2 V pad edge (at most 1.0 V) | 0.44 V (ff_cold) |
@@ -110,46 +124,53 @@ above:
 | phasegen | 92.4 x 15.9 um | early and overlap gaps with the switch and array as loads (at least 0.15 ns) | 0.23 / 0.53 ns (ff_cold) |
 | holdarray | 58.2 x 71.5 um | fraction of a HOLD step that BOT follows (at least 0.99) | 0.9942 (ss, 125 C, bcs capacitors) |
 | phasebuf (halo_diff) | 59.9 x 15.9 um | skew between the P and N drivers (at most 10 ps) | 0 ps |
+| halo_macro (per-pad part) | 228.5 x 80 um | pad peak at 0.3 A, VDD2 floating, with the stress-path resistors (at most 3.0 V) | 2.34 V (ss_hot) |
+| | | BOT's share of a HOLD step, switch open (at least 0.99) | 0.9936 (ff_cold) |
+| | | PAD's coupling to HOLD in hold (at most 75 fF, our own) | 8.43 fF (tt) |
 
 The differential version has rows of our own in signoff/halo_diff.toml. The
-figures below come from its release run on revision 37268bc, with every
-analog block extracted (the clamp four times) and the logic as its netlist of
-standard cells, with 0.8 Vpp on each pad in antiphase (1.6 Vpp
-differential) and 32 coherent samples at 15/32 fs after eight discarded:
+figures below come from the same run, with each side's per-pad part as the
+extracted macro, the phase generator and the phase buffer extracted, and the
+logic as its netlist of standard cells, with 0.8 Vpp on each pad in
+antiphase (1.6 Vpp differential) and 32 coherent samples at 15/32 fs after
+eight discarded:
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| Differential SFDR | at least 80 dB (90 stretch) | 100.2 dB | 92.7 dB (ss_cold) |
-| HD2 of the difference / of one side | | -116.7 / -87.4 dBc | -100.1 / -71.1 dBc (ss_cold) |
-| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.015 dB (ss_hot, ff_hot) |
-| VDD2 current of the pair | at most 100 uA at tt | 22.7 uA | |
+| Differential SFDR | at least 80 dB (90 stretch) | 100.3 dB | 90.8 dB (ss_hot) |
+| HD2 of the difference / of one side | | -115.7 / -87.3 dBc | -101.2 / -71.2 dBc (ss_cold) |
+| Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.015 dB (ss_hot) |
+| VDD2 current of the pair | at most 100 uA at tt | 23.1 uA | |
 | Early / overlap gap at the buffer's outputs | at least 0.15 ns | 0.38 / 0.83 ns | 0.25 / 0.53 ns (ff_cold) |
-| Differential SFDR, ten mismatch samples at ss_cold (`make diff-mismatch`) | at least 80 dB | | 91.98 dB (sample 7 of 10, run on 2026-12-23) |
+| Differential SFDR, ten mismatch samples at ss_cold (`make diff-mismatch`) | at least 80 dB | | 91.65 dB (sample 5 of 10, run on 2026-12-24) |
 
-Six planted faults are caught: Mp2's well on VDD2_E (stress row), a clamp
-strap one strip short (the clamp's LVS), Mclamp_dd's return on VSS2 in place
-of VDD2 (stress to VDD2), Mb driven by PHI1 in place of PHI1E (the fitted
-sampling instant), VALID one sample early (logic bench), and the phase
-buffer's N-side PHI1E driver fed from PHI1 (the buffer's skew).
+Six planted faults are caught: Mp2's well on VDD2_E, drawn in the detector's
+schematic and its layout script (stress row), a clamp strap one strip short
+(the clamp's LVS), Mclamp_dd's return on VSS2 in place of VDD2 (stress to
+VDD2), Mb driven by PHI1 in place of PHI1E on the per-pad level above the
+macro (the fitted sampling instant), VALID one sample early (logic bench),
+and the phase buffer's N-side PHI1E driver fed from PHI1 (the buffer's
+skew).
 
-CI now runs both versions. `.ci/run` in a clean clone of revision e5d7c68
-passed in 36 min 8 s and 217 CPU-minutes on an 8-core machine, with 170 tests
-passing, and in a clean clone of b14c025, which changes only how the
-differential figures are read, in 43 min 41 s and 262 CPU-minutes. In the
-first, the differential record at five corners took 38 CPU-minutes of that,
-and the single-ended whole-cell runs 149, with 13 more for the reruns of
-their planted faults. Both figures are over the aim of
-30 minutes and about 190 CPU-minutes, which would let CI finish within 120
-minutes on a 2-core machine (not run on one), and the overrun stands in
-`signoff/pending`. The same runs cost up to 1.8 times more CPU while all eight
-cores run ngspice, which is why earlier runs of one revision gave 143 to 196
+CI runs both versions and the macro's own configuration. `.ci/run` in a clean
+clone of revision 49e455b passed in 28 min 56 s and 191.6 CPU-minutes on an
+8-core machine, with 170 tests passing, and a second one of 94a2a26, which
+changes only the documents and the plots' labels, gave the same figures in
+31 min 14 s and 206.2 CPU-minutes on the same machine, and a third one of
+3d7b949, where the clamp and the macro write their GDS through one procedure
+(the same geometry), gave them again in 27 min 24 s and 182.2 CPU-minutes. `make check` runs the
+differential record beside the other configurations, so that its five long
+runs fill the cores that the others leave idle. The three runs sit around the
+aims of 30 minutes and about 190 CPU-minutes, without the quarter of
+headroom that a slower machine needs (the same code has measured 1.3 times
+more CPU on another), so the budget stays open in `signoff/pending`. Earlier clean-clone
+runs, before the whole-cell records were shortened, took 217 and 262
 CPU-minutes.
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
 row, out of reach after four recorded attempts; the two clamp timer margins,
 which the second clamp took below zero at the start of the pulse (four
-recorded attempts in doc/attempts); and the CI budget, which the differential
-record at five corners takes past 190 CPU-minutes. The release runs are
+recorded attempts in doc/attempts); and the CI budget, which has no headroom for a slower machine. The release runs are
 recorded in `doc/design_review.rst` (Release). The review of the plan and its
 results, with the runs at the crossings of the corners, are in
 `doc/design_review.rst`, and the design failures met on the way in
@@ -173,7 +194,8 @@ the measurement scripts' tests; this is what CI runs through `.ci/run`):
     make check
 
 `make layout` builds the drawn blocks (the five of the cell and the differential
-version's phase buffer) under build/layout, `make flow` runs the
+version's phase buffer), the per-pad macro from four of them and the
+integrator's straps over it under build/layout, `make flow` runs the
 logic through the OpenROAD flow, `make model-sweep` sweeps the model's SFDR
 over frequency and amplitude into doc/model_sfdr.csv, and that of the
 differential model into doc/model_sfdr_diff.csv, `make plots` draws the
@@ -185,8 +207,8 @@ under ten mismatch samples at ss_cold. The last two are not part of sign-off.
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one SPICE subcircuit a block, the per-pad part halo_pad, and the top levels halo_cell and halo_diff |
-| layout/ | one Magic script a drawn block, the drawing procedures of the blocks drawn as a row of devices, and the image renderer |
+| circuit/ | one SPICE subcircuit a block, the per-pad macro halo_macro and the per-pad part halo_pad around it, and the top levels halo_cell and halo_diff |
+| layout/ | one Magic script a drawn block and one for the per-pad macro, the integrator's straps over the macro, the drawing procedures of the blocks drawn as a row of devices, the resistor-marker pass, and the image renderer |
 | rtl/ | the control logic and its synthesis to the kit's standard cells |
 | model/ | the real-number model, its differential pairing and their record testbenches |
 | flow/ | the control logic through the kit's OpenROAD flow |
