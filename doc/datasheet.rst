@@ -144,7 +144,7 @@ Results
 -------
 
 Each figure comes from one run of ``make check`` on 2026-12-24 (revision
-49e455b, the clean-clone run of ``.ci/run``), which runs ``signoff run
+fbb75a3, the clean-clone run of ``.ci/run``), which runs ``signoff run
 signoff/halo.toml`` over the five corners, and is the same run that the
 README's table names. "Extracted macro" means that the per-pad part is the
 drawn macro extracted as one netlist (capacitance only: both clamps, the
@@ -365,7 +365,7 @@ same run:
      - 2.34 V (ss_hot)
 
 The curves below are drawn by ``make plots`` from the run folders of the run
-named above (revision 49e455b), so the whole-cell curves show the extracted
+named above (revision fbb75a3), so the whole-cell curves show the extracted
 macro and the switch's Ron the extracted blocks, except the model's SFDR,
 which is the model's own sweep (``make model-sweep``) from the fit of that
 run. Each plot names its netlist and run in its footnote.
@@ -753,7 +753,7 @@ The differential bench drives 0.8 Vpp on each pad in antiphase around 0.6 V
 (1.6 Vpp differential), each through 200 ohm, with a 2 pF CDAC on each side,
 and records 32 coherent samples at 15/32 fs after eight discarded ones. Each
 figure below comes from ``signoff run signoff/halo_diff.toml`` in the run of
-``make check`` named under Results (revision 49e455b), with each side's
+``make check`` named under Results (revision fbb75a3), with each side's
 per-pad part as the extracted macro, the phase generator and the phase
 buffer extracted, and the logic as its netlist of standard cells. The phase
 gaps are read at the buffer's outputs over the whole record, at both sides.
@@ -836,7 +836,7 @@ real sides is shown by the mismatch run below.
 The spread between the sides is shown by ``make diff-mismatch``, which runs
 the differential bench at ss_cold under ten fixed-seed mismatch samples
 outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-24 on
-revision 837e44d, whose circuits and benches are those of 49e455b, with each
+revision fbb75a3, the revision of the run named under Results, with each
 side's per-pad part as the extracted macro, and every sample met 80 dB. Each
 side's own HD2 stays at -71.1 to -71.4 dBc, while the difference keeps it
 100.8 dB or more below the fundamental, so the third harmonic stays the

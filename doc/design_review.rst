@@ -343,7 +343,7 @@ Findings
        gave 91.98 to 96.49 dB (at least 80) on 2026-12-23, with the HD2 of the
        difference 100.6 dB or more below the fundamental, and 91.65 to
        95.75 dB, with the HD2 100.8 dB or more below, on 2026-12-24 with the
-       macro extracted (revision 837e44d)
+       macro extracted (revision fbb75a3)
    * - 22
      - In the stress to VDD2, C_E returns to VSS2, which rises 0.8 to 1.1 V,
        so VDD2_E starts near 1.2 V and Mp1 keeps only 0.1 to 0.2 V over the
@@ -435,14 +435,14 @@ Findings
        which gives 3 samples at every corner), and the full run moved only
        the 10 us pad ramp's current at the cold corners, from 0.0245 to
        0.0222 uA. ``make check`` runs the differential record beside the
-       other configurations. The clean-clone run of ``.ci/run`` on 49e455b
-       took 28 min 56 s and 191.6 CPU-minutes on 8 cores, against 217 and
-       262 before, and a second one on 94a2a26 (documents only) took
-       31 min 14 s and 206.2 with the same figures, and a third on 3d7b949
-       27 min 24 s and 182.2, again with the same figures. That leaves no
-       headroom
-       for a slower machine; the budget stays open in signoff/pending
-       (ci_budget)
+       other configurations. The clean-clone run of ``.ci/run`` on fbb75a3
+       took 26 min 45 s and 173.0 CPU-minutes on 8 cores, against 217 and
+       262 before the records were shortened; four earlier clean-clone runs
+       of the same circuits, benches and drawn geometry, on commits that
+       were not kept, took 28 min 56 s and 191.6, 31 min 14 s and 206.2,
+       27 min 24 s and 182.2, and 28 min 27 s and 188.0, each with the same
+       figures. That leaves no headroom for a slower machine; the budget
+       stays open in signoff/pending (ci_budget)
 
 Runs
 ----
@@ -462,7 +462,7 @@ with the one change that the entry names, made while the blocks were being
 built, so a later change of another block can have moved them slightly.
 
 The results of findings 23 to 27 come from the clean-clone run of ``.ci/run``
-(``make check``) on revision 49e455b on 2026-12-24, where every whole-cell run
+(``make check``) on revision fbb75a3 on 2026-12-24, where every whole-cell run
 takes the per-pad part as the extracted macro. That run's figures for every
 row are in the datasheet (Results, and Per-pad macro for what moved); the
 entries above keep the figures of the runs that they name.

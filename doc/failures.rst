@@ -344,9 +344,10 @@ its figures.
 
 With the macro, the same step was tried once more on the sampling record,
 each run alone on an otherwise idle machine (hand runs of ``signoff sim
-signoff/halo.toml sample --corner tt,ss_cold`` on revision 837e44d, two cores).
-A 0.5 ns step took 12.1 CPU-minutes for the two corners against 15.0, 19%
-less, and moved the SFDR from 87.46 to 87.12 dB at tt and from 71.17 to
+signoff/halo.toml sample --corner tt,ss_cold`` on a commit that was not
+kept, with the circuits, benches and drawn geometry of revision fbb75a3, two
+cores). A 0.5 ns step took 12.1 CPU-minutes for the two corners against
+15.0, 19% less, and moved the SFDR from 87.46 to 87.12 dB at tt and from 71.17 to
 71.19 dB at ss_cold, and the VDD2 current from 12.42 to 12.39 uA. A figure
 that moves with the step is a figure of the integration as much as of the
 circuit, so the record keeps its 0.2 ns step.

@@ -70,7 +70,7 @@ driver:
 ## Results
 
 The figures come from one run of `make check` (2026-12-24), the clean-clone
-run of `.ci/run` on revision 49e455b, which runs `signoff run` on every
+run of `.ci/run` on revision fbb75a3, which runs `signoff run` on every
 configuration in signoff/ over the five corners (tt 1.2 V 27 C; ss 1.08 V at
 -40 and 125 C; ff 1.32 V at -40 and 125 C). Every whole-cell row simulates
 the per-pad part as the drawn macro extracted as one netlist (capacitance
@@ -153,19 +153,18 @@ and the phase buffer's N-side PHI1E driver fed from PHI1 (the buffer's
 skew).
 
 CI runs both versions and the macro's own configuration. `.ci/run` in a clean
-clone of revision 49e455b passed in 28 min 56 s and 191.6 CPU-minutes on an
-8-core machine, with 170 tests passing, and a second one of 94a2a26, which
-changes only the documents and the plots' labels, gave the same figures in
-31 min 14 s and 206.2 CPU-minutes on the same machine, and a third one of
-3d7b949, where the clamp and the macro write their GDS through one procedure
-(the same geometry), gave them again in 27 min 24 s and 182.2 CPU-minutes. `make check` runs the
-differential record beside the other configurations, so that its five long
-runs fill the cores that the others leave idle. The three runs sit around the
-aims of 30 minutes and about 190 CPU-minutes, without the quarter of
-headroom that a slower machine needs (the same code has measured 1.3 times
-more CPU on another), so the budget stays open in `signoff/pending`. Earlier clean-clone
-runs, before the whole-cell records were shortened, took 217 and 262
-CPU-minutes.
+clone of revision fbb75a3 passed in 26 min 45 s and 173.0 CPU-minutes on an
+8-core machine, with 170 tests passing. Four earlier clean-clone runs of the
+same circuits, benches and drawn geometry, on commits that were not kept, gave
+the same figures in 28 min 56 s and 191.6 CPU-minutes, 31 min 14 s and 206.2,
+27 min 24 s and 182.2, and 28 min 27 s and 188.0, each on 8 cores. `make
+check` runs the differential record beside the other configurations, so that
+its five long runs fill the cores that the others leave idle. The runs sit
+around the aims of 30 minutes and about 190 CPU-minutes (one of them over
+both), without the quarter of headroom that a slower machine needs (the same code has measured
+1.3 times more CPU on another), so the budget stays open in `signoff/pending`.
+Earlier clean-clone runs, before the whole-cell records were shortened, took
+217 and 262 CPU-minutes.
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
 row, out of reach after four recorded attempts; the two clamp timer margins,
