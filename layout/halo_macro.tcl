@@ -26,6 +26,13 @@ gds rescale false
 foreach block {clamp detector bootswitch holdarray} {
     gds read ../$block/$block.gds
 }
+# each block's bounding box in its own coordinates, in um
+set bounds [dict create]
+foreach block {clamp detector bootswitch holdarray} {
+    load $block
+    select top cell
+    dict set bounds $block [box values]
+}
 load halo_macro
 
 # Each block goes in with its bounding box's lower-left corner at x y, after
@@ -44,9 +51,6 @@ proc put {cell name x y flip} {
     dict set blocks $name [list $x $y $flip]
 }
 
-set bounds [dict create \
-    clamp {-26.95 -4.2 26.95 14.5} detector {0.2 0 21.84 15.34} \
-    bootswitch {-1.01 -2.8 73.89 64.52} holdarray {-29.12 -1.25 29.12 70.24}]
 set cell_of [dict create xclamp clamp xclamp_dd clamp xdetector detector \
     xswitch bootswitch xhold holdarray]
 
