@@ -437,7 +437,8 @@ Findings
        0.0222 uA. ``make check`` runs the differential record beside the
        other configurations. The clean-clone run of ``.ci/run`` on fbb75a3
        took 26 min 45 s and 173.0 CPU-minutes on 8 cores, against 217 and
-       262 before the records were shortened; four earlier clean-clone runs
+       262 before the records were shortened, and one on bdd2d33 (the same
+       geometry) took 29 min 49 s and 199.7; four earlier clean-clone runs
        of the same circuits, benches and drawn geometry, on commits that
        were not kept, took 28 min 56 s and 191.6, 31 min 14 s and 206.2,
        27 min 24 s and 182.2, and 28 min 27 s and 188.0, each with the same

@@ -154,14 +154,16 @@ skew).
 
 CI runs both versions and the macro's own configuration. `.ci/run` in a clean
 clone of revision fbb75a3 passed in 26 min 45 s and 173.0 CPU-minutes on an
-8-core machine, with 170 tests passing. Four earlier clean-clone runs of the
+8-core machine, with 170 tests passing, and one of bdd2d33, where the macro's
+script reads the blocks' bounding boxes from their layouts (the same
+geometry), gave the same figures in 29 min 49 s and 199.7 CPU-minutes. Four earlier clean-clone runs of the
 same circuits, benches and drawn geometry, on commits that were not kept, gave
 the same figures in 28 min 56 s and 191.6 CPU-minutes, 31 min 14 s and 206.2,
 27 min 24 s and 182.2, and 28 min 27 s and 188.0, each on 8 cores. `make
 check` runs the differential record beside the other configurations, so that
 its five long runs fill the cores that the others leave idle. The runs sit
-around the aims of 30 minutes and about 190 CPU-minutes (one of them over
-both), without the quarter of headroom that a slower machine needs (the same code has measured
+around the aims of 30 minutes and about 190 CPU-minutes (two of them over
+the CPU aim, one of those over both), without the quarter of headroom that a slower machine needs (the same code has measured
 1.3 times more CPU on another), so the budget stays open in `signoff/pending`.
 Earlier clean-clone runs, before the whole-cell records were shortened, took
 217 and 262 CPU-minutes.
