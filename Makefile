@@ -90,21 +90,32 @@ diff-mismatch: rtl layout
 
 # Sign-off of every configuration, the open items and the tests, as CI runs
 # them. Everything runs even after a failure, and any failure fails the target.
-# The differential record is a few long runs, so it goes beside the others and
-# fills the cores that their last runs leave idle; its log follows theirs.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BESIDE := signoff/halo_diff.toml
+# signoff takes a job for each core that it may use, so no two sign-offs share
+# a core. halo goes first on every core. Once its rows are read it only reruns
+# its planted faults, one simulation at a time, and the other configurations
+# then run on the remaining cores: the blocks, and the differential record if
+# those cores take its five corners at once. Otherwise the record runs on
+# every core after halo.
+SMALL := $(filter-out %.limits.toml signoff/halo.toml signoff/halo_diff.toml,$(wildcard signoff/*.toml))
 
 check: rtl layout
 	@set -o pipefail; status=0; \
-	$(SIGNOFF) run $(BESIDE) >build/signoff-$$(basename $(BESIDE) .toml).log 2>&1 & beside=$$!; \
-	for config in $(filter-out $(BESIDE),$(CONFIGS)); do \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
-	  echo; \
+	cores=$$($(PYTHON) -c 'import os; print(",".join(map(str, sorted(os.sched_getaffinity(0)))))'); \
+	others=$${cores%,*}; \
+	rows=build/signoff/halo/spec/values.csv; rm -f $$rows; \
+	($(SIGNOFF) run signoff/halo.toml 2>&1 | tee build/signoff-halo.log) & halo=$$!; \
+	while kill -0 $$halo 2>/dev/null && [ ! -e $$rows ]; do sleep 5; done; \
+	if [ "$$others" = "$$cores" ]; then wait $$halo || status=1; halo=; fi; \
+	beside="$(SMALL)"; \
+	if [ $$(echo $$others | tr ',' ' ' | wc -w) -ge 5 ]; then beside="$$beside signoff/halo_diff.toml"; fi; \
+	for config in $$beside; do \
+	  taskset -c $$others $(SIGNOFF) run $$config >build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
-	wait $$beside || status=1; \
-	cat build/signoff-$$(basename $(BESIDE) .toml).log; echo; \
+	if [ -n "$$halo" ]; then wait $$halo || status=1; fi; \
+	case "$$beside" in *halo_diff*) ;; \
+	  *) $(SIGNOFF) run signoff/halo_diff.toml >build/signoff-halo_diff.log 2>&1 || status=1;; \
+	esac; \
+	for name in $(basename $(notdir $(SMALL))) halo_diff; do echo; cat build/signoff-$$name.log; done; echo; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status

@@ -1,8 +1,8 @@
 Pad leakage with VDD2 off and on
-.include ../circuit/halo_cell.spice
+.include pad_at_rest.spice
 
-* cell and CDAC load
-Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+* per-pad part and CDAC load
+Xdut PAD HOLD BOT VDD2 0 pad_at_rest
 XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
 
 * supply off for 5 us, then ramped to 1.32 V
@@ -15,12 +15,6 @@ Vpad pad_source 0 pwl(0 1.32 5u 1.32 5.1u 0
 + 13u 0.44 13.01u 0.55 14u 0.55 14.01u 0.66 15u 0.66 15.01u 0.77 16u 0.77 16.01u 0.88
 + 17u 0.88 17.01u 0.99 18u 0.99 18.01u 1.10 19u 1.10 19.01u 1.21 20u 1.21 20.01u 1.32)
 Rpad pad_source PAD 1
-
-* control inputs held low
-Vclk clk_source 0 0
-Rclk clk_source CLK 50
-Vreset reset_source 0 0
-Rreset reset_source RST_N 50
 
 .control
 set num_threads=1

@@ -8,8 +8,8 @@ from rawfile import RawFileError
 from measure import Clock, MeasurementError, crossings, load_vectors, print_figures, raw_path
 
 MID_SCALE_V = 0.6
-LEVEL_PERIODS = range(5, 10)
-RAMP_PERIODS = (10, 11)
+LEVEL_PERIODS = range(2, 7)
+RAMP_PERIODS = (7, 8)
 PEDESTAL_AFTER_S = 3e-9
 MEASURE_LEAD_S = 1e-9
 STEP_SETTLE_S = 12e-9

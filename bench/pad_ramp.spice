@@ -1,8 +1,8 @@
 Clamp current while the pad ramps up with VDD2 at 0 V
-.include ../circuit/halo_cell.spice
+.include pad_at_rest.spice
 
-* cell and CDAC load
-Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+* per-pad part and CDAC load
+Xdut PAD HOLD BOT VDD2 0 pad_at_rest
 XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
 
 * supply held at 0 V
@@ -14,12 +14,6 @@ Rsupply supply VDD2 1
 * so the ramp starts at 10 ns.
 Vpad pad_source 0 pwl(0 0 10n 0 {10n + ramp_us*1u} 1.32)
 Rpad pad_source PAD 200
-
-* control inputs held low
-Vclk clk_source 0 0
-Rclk clk_source CLK 50
-Vreset reset_source 0 0
-Rreset reset_source RST_N 50
 
 * step and run length for the control block
 * The clamp currents overshoot in the first nanosecond of the 1 us ramp, which

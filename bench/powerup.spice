@@ -1,11 +1,11 @@
 Clamp current while VDD2 ramps up with the pad at 0.6 V
-.include ../circuit/halo_cell.spice
+.include pad_at_rest.spice
 
 * settling time before the ramp
 .param settle_us=10
 
-* cell and CDAC load
-Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+* per-pad part and CDAC load
+Xdut PAD HOLD BOT VDD2 0 pad_at_rest
 XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
 
 * supply held at 0 V, then ramped to 1.32 V
@@ -15,12 +15,6 @@ Rsupply supply VDD2 1
 * pad at 0.6 V from the start
 Vpad pad_source 0 0.6
 Rpad pad_source PAD 200
-
-* control inputs held low
-Vclk clk_source 0 0
-Rclk clk_source CLK 50
-Vreset reset_source 0 0
-Rreset reset_source RST_N 50
 
 * times for the control block
 .csparam ramp_start={settle_us*1u}

@@ -21,14 +21,15 @@ Vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 Rclk clk_source CLK 50
 
 * Reset is released at 50 ns, so SAMPLE_EN rises at the clock's fall at
-* 170 ns and the first whole track phase starts at 220 ns.
+* 170 ns, the first whole track phase starts at 220 ns, and 8 + 64 samples
+* end by 7.42 us.
 Vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
 Rreset reset_source RST_N 1k
 
 .control
 set num_threads=1
 save v(clk) v(hold) v(bot) v(xdut.sample_en) i(vvdd2)
-tran 0.2n 7.55u uic
+tran 0.2n 7.43u uic
 
 * vectors for the post script
 let clk = v(clk)

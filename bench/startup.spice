@@ -17,7 +17,8 @@ Rin pad_source PAD 200
 Vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 Rclk clk_source CLK 50
 
-* reset released at 1.2 us, 0.2 us after VDD2 is up
+* Reset is released at 1.2 us, 0.2 us after VDD2 is up, and the sixteen
+* samples that the post script reads end by 2.82 us.
 Vreset reset_source 0 pwl(0 0 1.2u 0 1.2001u {vdd})
 Rreset reset_source RST_N 1k
 
@@ -25,8 +26,10 @@ Rreset reset_source RST_N 1k
 set num_threads=1
 save v(clk) v(hold) v(bot) v(rst_n)
 
-* Every node starts empty, C_B included, as on a real power-up.
-tran 0.2n 3.0u uic
+* Every node starts empty, C_B included, as on a real power-up. The step is
+* left to the solver, up to 1 ns: at tt the held samples came within 2 uV of
+* those of a 0.2 ns step, at 40% of the timepoints.
+tran 1n 2.83u uic
 
 * vectors for the post script
 let held = v(hold) - v(bot)

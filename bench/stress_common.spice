@@ -1,18 +1,12 @@
 * Pad stress with VDD2 floating, shared by the stress decks
-.include ../circuit/halo_cell.spice
+.include pad_at_rest.spice
 
-* cell and CDAC load
-Xdut PAD HOLD BOT CLK RST_N VALID VDD2 0 halo_cell
+* per-pad part and CDAC load
+Xdut PAD HOLD BOT VDD2 0 pad_at_rest
 XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
 
 * floating supply, discharged
 Cvdd2 VDD2 0 10p
-
-* control inputs held low
-Vclk clk_source 0 0
-Rclk clk_source CLK 50
-Vreset reset_source 0 0
-Rreset reset_source RST_N 50
 
 * gate monitor
 XMmonitor 0 PAD 0 0 sg13_lv_nmos w=1u l=1u

@@ -1,16 +1,12 @@
 Pad stress at 0.3 A returned to VDD2, VSS2 floating
-.include ../circuit/halo_cell.spice
+.include pad_at_rest.spice
 
 * VDD2 is the simulator's ground here, and VSS2 a node of its own.
-Xdut PAD HOLD BOT CLK RST_N VALID 0 VSS2 halo_cell
+Xdut PAD HOLD BOT 0 VSS2 pad_at_rest
 XCdac HOLD BOT cap_cmim w=36.5u l=36.5u
 
 * floating ground, discharged
 Cvss2 VSS2 0 10p
-
-* control inputs held low
-Rclk CLK VSS2 50
-Rreset RST_N VSS2 50
 
 * gate monitor, pad to VDD2
 XMmonitor 0 PAD 0 0 sg13_lv_nmos w=1u l=1u

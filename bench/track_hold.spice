@@ -18,25 +18,28 @@ Vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
 Rreset reset_source RST_N 1k
 
 * source through 200 ohm
-* Five periods let the boost capacitor charge. In periods 5 to 9 the source
-* moves to a new level early in track and steps up by 20 mV 15 ns into track,
-* so the step response gives tau and the held level gives pedestal and droop.
-* Periods 10 and 11 ramp through the sampling instant at 11 mV/ns, up and then
-* down, which places the sampling instant.
+* The boost capacitor charges while the phase generator holds, from the
+* supply's rise on, so the first track phase already tracks in full. In periods
+* 2 to 6 the source moves to a new level early in track and steps up by 20 mV
+* 15 ns into track, so the step response gives tau and the held level gives
+* pedestal and droop. Periods 7 and 8 ramp through the sampling instant at
+* 11 mV/ns, up and then down, which places the sampling instant.
 Vin pad_source 0 pwl(0 0.19
-+ 535n 0.19 535.1n 0.21
-+ 622n 0.21 623n 0.39 635n 0.39 635.1n 0.41
-+ 722n 0.41 723n 0.59 735n 0.59 735.1n 0.61
-+ 822n 0.61 823n 0.79 835n 0.79 835.1n 0.81
-+ 922n 0.81 923n 0.99 935n 0.99 935.1n 1.01
-+ 1025n 1.01 1025.1n 0.3 1075.05n 0.85
-+ 1125n 0.85 1175.05n 0.3)
++ 235n 0.19 235.1n 0.21
++ 322n 0.21 323n 0.39 335n 0.39 335.1n 0.41
++ 422n 0.41 423n 0.59 435n 0.59 435.1n 0.61
++ 522n 0.61 523n 0.79 535n 0.79 535.1n 0.81
++ 622n 0.81 623n 0.99 635n 0.99 635.1n 1.01
++ 725n 1.01 725.1n 0.3 775.05n 0.85
++ 825n 0.85 875.05n 0.3)
 Rin pad_source PAD 200
 
 .control
 set num_threads=1
 save v(CLK) v(xdut.phi1e) v(xdut.phi1) v(HOLD) v(BOT) v(pad_source)
-tran 0.1n 1.221u 0 0.1n uic
+* A 0.2 ns step in place of 0.1 ns moved tau by 0.2% and the fitted sampling
+* instant by 4 ps at tt, far inside the model's budget.
+tran 0.1n 0.921u 0 0.2n uic
 
 * vectors for the fit
 let clk = v(CLK)

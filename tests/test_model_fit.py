@@ -16,15 +16,15 @@ BENCH = Path(__file__).resolve().parent.parent / "bench"
 
 # the track-and-hold deck's source, as its PWL breakpoints
 SOURCE_POINTS = [
-    (0, 0.19), (535e-9, 0.19), (535.1e-9, 0.21),
-    (622e-9, 0.21), (623e-9, 0.39), (635e-9, 0.39), (635.1e-9, 0.41),
-    (722e-9, 0.41), (723e-9, 0.59), (735e-9, 0.59), (735.1e-9, 0.61),
-    (822e-9, 0.61), (823e-9, 0.79), (835e-9, 0.79), (835.1e-9, 0.81),
-    (922e-9, 0.81), (923e-9, 0.99), (935e-9, 0.99), (935.1e-9, 1.01),
-    (1025e-9, 1.01), (1025.1e-9, 0.3), (1075.05e-9, 0.85),
-    (1125e-9, 0.85), (1175.05e-9, 0.3),
+    (0, 0.19), (235e-9, 0.19), (235.1e-9, 0.21),
+    (322e-9, 0.21), (323e-9, 0.39), (335e-9, 0.39), (335.1e-9, 0.41),
+    (422e-9, 0.41), (423e-9, 0.59), (435e-9, 0.59), (435.1e-9, 0.61),
+    (522e-9, 0.61), (523e-9, 0.79), (535e-9, 0.79), (535.1e-9, 0.81),
+    (622e-9, 0.81), (623e-9, 0.99), (635e-9, 0.99), (635.1e-9, 1.01),
+    (725e-9, 1.01), (725.1e-9, 0.3), (775.05e-9, 0.85),
+    (825e-9, 0.85), (875.05e-9, 0.3),
 ]
-STOP = 1.221e-6
+STOP = 0.921e-6
 DELAY = 0.2e-9
 SWITCH_DELAY = 0.5e-9
 TAU = [1.6, 0.05, 0.02]
@@ -85,7 +85,7 @@ def test_late_sample_moves_the_delay_not_the_pedestal(record):
 
 
 def test_truncated_record_fails(record):
-    short = {name: values[record["time"] < 1.1e-6] for name, values in record.items()}
+    short = {name: values[record["time"] < 0.8e-6] for name, values in record.items()}
     with pytest.raises(MeasurementError):
         model_fit.track_hold(short)
 
