@@ -93,28 +93,36 @@ diff-mismatch: rtl layout
 # signoff takes a job for each core that it may use, so no two sign-offs share
 # a core. halo goes first on every core. Once its rows are read it only reruns
 # its planted faults, one simulation at a time, and the other configurations
-# then run on the remaining cores: the blocks, and the differential record if
-# those cores take its five corners at once. Otherwise the record runs on
-# every core after halo.
+# then run on the remaining cores. Where those leave five cores for the
+# differential record's five corners and at least one for the blocks, both
+# start then; otherwise the blocks start then and the record runs on every
+# core after halo.
 SMALL := $(filter-out %.limits.toml signoff/halo.toml signoff/halo_diff.toml,$(wildcard signoff/*.toml))
+SPLIT := import os; c = sorted(os.sched_getaffinity(0)); o = c[:-1] or c; \
+  print(*(",".join(map(str, s)) or "-" for s in (c, o, o[:5] if len(o) > 5 else [], o[5:])))
 
 check: rtl layout
 	@set -o pipefail; status=0; \
-	cores=$$($(PYTHON) -c 'import os; print(",".join(map(str, sorted(os.sched_getaffinity(0)))))'); \
-	others=$${cores%,*}; \
+	read cores others record rest <<< "$$($(PYTHON) -c '$(SPLIT)')"; \
 	rows=build/signoff/halo/spec/values.csv; rm -f $$rows; \
 	($(SIGNOFF) run signoff/halo.toml 2>&1 | tee build/signoff-halo.log) & halo=$$!; \
 	while kill -0 $$halo 2>/dev/null && [ ! -e $$rows ]; do sleep 5; done; \
 	if [ "$$others" = "$$cores" ]; then wait $$halo || status=1; halo=; fi; \
-	beside="$(SMALL)"; \
-	if [ $$(echo $$others | tr ',' ' ' | wc -w) -ge 5 ]; then beside="$$beside signoff/halo_diff.toml"; fi; \
-	for config in $$beside; do \
-	  taskset -c $$others $(SIGNOFF) run $$config >build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+	if [ "$$record" != - ]; then \
+	  taskset -c $$record $(SIGNOFF) run signoff/halo_diff.toml >build/signoff-halo_diff.log 2>&1 & diff=$$!; \
+	  blocks=$$rest; \
+	else \
+	  diff=; blocks=$$others; \
+	fi; \
+	for config in $(SMALL); do \
+	  taskset -c $$blocks $(SIGNOFF) run $$config >build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
 	if [ -n "$$halo" ]; then wait $$halo || status=1; fi; \
-	case "$$beside" in *halo_diff*) ;; \
-	  *) $(SIGNOFF) run signoff/halo_diff.toml >build/signoff-halo_diff.log 2>&1 || status=1;; \
-	esac; \
+	if [ -n "$$diff" ]; then \
+	  wait $$diff || status=1; \
+	else \
+	  $(SIGNOFF) run signoff/halo_diff.toml >build/signoff-halo_diff.log 2>&1 || status=1; \
+	fi; \
 	for name in $(basename $(notdir $(SMALL))) halo_diff; do echo; cat build/signoff-$$name.log; done; echo; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
 	$(PYTHON) -m pytest -q tests || status=1; \

@@ -406,7 +406,7 @@ def draw_powerup(data, path):
     axes.set_title("Mclamp current while VDD2 ramps from 0 to 1.32 V, pad at 0.6 V", fontsize=10)
     axes.legend(loc="lower right", fontsize=7.5)
     axes.grid(alpha=0.3)
-    notes = [data["note"] + ", CLK and RST_N low",
+    notes = [data["note"] + ", phase generator at rest",
              f"Of the five corners, {data['worst']} has the largest peak.",
              f"The current axis is linear below {LINEAR_BELOW_UA * 1e3:g} nA and logarithmic above."]
     finish(figure, notes, path, data["source"])

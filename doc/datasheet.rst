@@ -79,7 +79,7 @@ Protection
       * - powered
         - off; its gate is held at VSS2 and the pad is its lower terminal
       * - floating (stress to VSS2)
-        - fires with Mclamp and charges VDD2, to 1.59 V at worst
+        - fires with Mclamp and charges VDD2, to 1.60 V at worst
       * - held at 0 V (stress to VDD2)
         - fires and holds the pad; VSS2 rises until Mclamp_dd's source
           junction clamps it about 0.9 V above VDD2
@@ -144,15 +144,18 @@ Results
 -------
 
 Each figure comes from one run of ``make check`` on 2026-12-24 (revision
-fbb75a3, the clean-clone run of ``.ci/run``), which runs ``signoff run
-signoff/halo.toml`` over the five corners, and is the same run that the
+07e3e68, the clean-clone run of ``.ci/run`` pinned to two cores), which runs
+``signoff run signoff/halo.toml`` over the five corners, and is the same run that the
 README's table names. "Extracted macro" means that the per-pad part is the
 drawn macro extracted as one netlist (capacitance only: both clamps, the
 detector, the switch, the hold array and the wiring between them, with their
 couplings), with the stress-path metal as resistors between its pins, the
 phase generator as its extracted block, the control logic as its synthesized
 netlist of standard cells, and estimated wire loads of 10 fF on each phase
-between the phase generator and the macro. "Extracted blocks" marks the rows
+between the phase generator and the macro. The protection rows (stress,
+power-up, leakage and the pad ramp) take the per-pad part with the extracted
+phase generator at rest and without the logic, whose flip-flops in reset only
+hold SAMPLE_EN low, so a resistor to VSS2 holds it there. "Extracted blocks" marks the rows
 of the switch bench, which drives the extracted phase generator, switch and
 hold array as separate blocks without the macro. The pad capacitance is read
 with a 20 mV, 10 MHz tone on 0.6 V, with the clock stopped in each phase after
@@ -214,17 +217,17 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
      - extracted macro
    * - Sampling instant ahead of PHI1's fall
      - at least 0.15 ns
-     - 0.41 ns
-     - 0.26 ns (ff_cold)
+     - 0.42 ns
+     - 0.27 ns (ff_cold)
      - model fit on the extracted macro
    * - Model against transistors, largest held difference
      - at most 3 mV
-     - 0.066 mV
-     - 0.20 mV (ss_hot)
+     - 0.072 mV
+     - 0.18 mV (ff_hot)
      - model against the extracted macro
    * - Model SFDR at 31/64 fs
      -
-     - 88.3 dB
+     - 85.6 dB
      -
      - model
    * - Pad peak at 0.3 A, stress to VSS2
@@ -240,26 +243,26 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
    * - Pad peak against VDD2 at 0.3 A, stress to VDD2 (our own)
      - at most 3.0 V
      - 1.95 V
-     - 2.19 V (ss_hot)
+     - 2.20 V (ss_hot)
      - extracted macro
    * - VDD2's peak in the 0.3 A stress to VSS2 (our own)
      - at most 3.0 V
      - 1.24 V
-     - 1.59 V (ss_hot)
+     - 1.60 V (ss_hot)
      - extracted macro
    * - Clamp timer margin, stress to VSS2 (our own)
      - at least 0 V (open)
-     - +0.008 V
-     - -0.128 V (ss_hot)
+     - +0.009 V
+     - -0.127 V (ss_hot)
      - extracted macro
    * - Mclamp_dd's timer margin, stress to VDD2 (our own)
      - at least 0 V (open)
      - -0.137 V
-     - -0.258 V (ss_hot)
+     - -0.257 V (ss_hot)
      - extracted macro
    * - Mclamp current at power-up, 1 and 10 us ramps
      - at most 50 uA
-     - 0.027 uA
+     - 0.025 uA
      - 2.3 uA (ff_hot, 1 us)
      - extracted macro
    * - Mclamp_dd current at power-up, either direction (our own)
@@ -365,7 +368,7 @@ same run:
      - 2.34 V (ss_hot)
 
 The curves below are drawn by ``make plots`` from the run folders of the run
-named above (revision fbb75a3), so the whole-cell curves show the extracted
+named above (revision 07e3e68), so the whole-cell curves show the extracted
 macro and the switch's Ron the extracted blocks, except the model's SFDR,
 which is the model's own sweep (``make model-sweep``) from the fit of that
 run. Each plot names its netlist and run in its footnote.
@@ -398,17 +401,27 @@ the voltage less 0.6 V and each curve a quadratic in x:
 The model bench (``model`` in signoff/halo.toml) fits it at each corner from
 two benches and then compares it with the transistors on a record of their
 own. The track-and-hold bench of the cell steps the source by 20 mV inside
-track at five levels from 0.2 to 1.0 V, which gives tau from the step
+track at five levels from 0.2 to 1.0 V, from the first track phase on, which gives tau from the step
 responses and the pedestal and droop from the held levels, and ramps it through
 the sampling instant at 11 mV/ns up and down, which places the sampling
 instant. The protection bench gives each clamp's static I-V and the detector's
 timer. On the extracted macro, tau at 0.6 V runs from 1.56 ns (ff_cold) to
-2.11 ns (ss_hot), the sampling instant lies 0.20 to 0.42 ns after CLK's fall,
+2.11 ns (ss_hot), the sampling instant lies 0.19 to 0.41 ns after CLK's fall,
 and the pedestal is 1.4 to 2.3 mV. The record is 16 samples at 7/16 fs after eight discarded ones.
 Sixteen samples of that tone fall on sixteen evenly spaced phases of the sine
 and meet its steepest slope within 11 degrees, at a third of the simulated
 time of the 64-sample record, which keeps CI within its budget. On it the
-model follows the transistors within 0.04 to 0.20 mV (ss_hot).
+model follows the transistors within 0.04 to 0.18 mV (ff_hot).
+
+The model's SFDR at 31/64 fs is 85.6 dB at tt, 1.8 dB under the transistors'
+87.5 dB. Its third harmonic comes mostly from the curvature of tau, which the
+fit over five levels resolves only to a few fs/V². Starting the levels 300 ns
+earlier, or taking a 0.2 ns step in place of 0.1 ns, each moved the quadratic
+coefficient of tau from 0.016 to 0.012 ns/V² at tt, and with both it is
+0.009 ns/V². That took the model's SFDR from 88.3 to 85.6 dB, and that of the
+differential model at 31/64 fs from 94.1 to 99.2 dB, while the largest held
+difference against the transistors moved from 0.066 to 0.072 mV. A spectrum
+of the model at this level is therefore good to a few dB.
 
 The model is cheap enough to sweep what CI cannot afford. The plot below is
 the model's SFDR at tt over input frequency (0.8 Vpp) and over amplitude
@@ -447,11 +460,11 @@ kit's models have no parasitic npn, and the sg13_lv cards are fitted up to
 
 The stress is applied with each rail as the return. In the stress to VSS2,
 VDD2 floats on 10 pF, both clamps fire, and Mclamp_dd charges VDD2 to 1.06 to
-1.59 V, which every device on VDD2 then sees. In the stress to VDD2, VDD2 is
+1.60 V, which every device on VDD2 then sees. In the stress to VDD2, VDD2 is
 held at 0 V through 1 ohm, VSS2 is a node of its own on 10 pF, and the gate
 monitor sits from PAD to VDD2. Mclamp then fires into VSS2's capacitance, and
 VSS2 rises to 0.93 to 1.04 V, where Mclamp_dd's source junction clamps it. The
-pad stands 1.85 to 2.19 V above VDD2, and 1.84 to 1.95 V over ten mismatch
+pad stands 1.85 to 2.20 V above VDD2, and 1.84 to 1.95 V over ten mismatch
 samples at tt and at ff_cold.
 
 .. image:: plots/stress_pad.png
@@ -459,14 +472,14 @@ samples at tt and at ff_cold.
 The clamp timer margin compares the lowest gate from 0.2 ns into the pulse to
 the end of its flat top with the gate voltage at which the same corner's
 clamp carries 0.3 A at 2.4 V. With one clamp it was at least 0.138 V. With
-two it is -0.128 V at ss_hot (extracted macro), and the low point falls at the very start of the
+two it is -0.127 V at ss_hot (extracted macro), and the low point falls at the very start of the
 window. Mclamp_dd charges VDD2 during the pulse's rise, so the pad then stands
 about 0.24 V lower (hand runs with the clamp as its schematic), and Mclamp carries 0.25 A at about 1.8 V on its drain.
 From 0.5 ns into the pulse the margin is 0.13 to 0.19 V at every corner,
 so the rise of VDD2_E through Mp3's source junction as VDD2 climbs does not
 cut the timer short, and Mp3 keeps its well on VDD2_E. In the stress
 to VDD2, VDD2_E rides up with VSS2 to about 1.2 V and leaves Mp1_dd about
-0.8 V of drive (hand run, clamp as its schematic), and the margin is -0.087 to -0.258 V, while the pad stays at
+0.8 V of drive (hand run, clamp as its schematic), and the margin is -0.087 to -0.257 V, while the pad stays at
 least 0.8 V under its limit. The reference clamp has its bulk at its source,
 whereas Mclamp_dd's bulk sits on VSS2, 0.9 V above its source, so it needs
 less gate than the reference. Four attempts (a wider trigger PMOS, the
@@ -753,7 +766,7 @@ The differential bench drives 0.8 Vpp on each pad in antiphase around 0.6 V
 (1.6 Vpp differential), each through 200 ohm, with a 2 pF CDAC on each side,
 and records 32 coherent samples at 15/32 fs after eight discarded ones. Each
 figure below comes from ``signoff run signoff/halo_diff.toml`` in the run of
-``make check`` named under Results (revision fbb75a3), with each side's
+``make check`` named under Results (revision 07e3e68), with each side's
 per-pad part as the extracted macro, the phase generator and the phase
 buffer extracted, and the logic as its netlist of standard cells. The phase
 gaps are read at the buffer's outputs over the whole record, at both sides.
@@ -836,7 +849,8 @@ real sides is shown by the mismatch run below.
 The spread between the sides is shown by ``make diff-mismatch``, which runs
 the differential bench at ss_cold under ten fixed-seed mismatch samples
 outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-24 on
-revision fbb75a3, the revision of the run named under Results, with each
+revision fbb75a3, whose differential bench differs from that of the run named
+under Results only in ending 70 ns later, with each
 side's per-pad part as the extracted macro, and every sample met 80 dB. Each
 side's own HD2 stays at -71.1 to -71.4 dBc, while the difference keeps it
 100.8 dB or more below the fundamental, so the third harmonic stays the
@@ -982,7 +996,10 @@ Not simulated
 - The control logic is simulated as its synthesized netlist of the kit's
   standard cells, not as its routed layout, and the phases between the phase
   generator and the macro carry estimated wire loads of 10 fF each. PAD,
-  HOLD and BOT are wired inside the macro and extracted with it.
+  HOLD and BOT are wired inside the macro and extracted with it. The
+  protection rows leave the logic out and hold SAMPLE_EN low through 1 kohm,
+  as the logic in reset holds it, so its load and leakage on VDD2 are not in
+  them; VDD2's peak in the stress to VSS2 rose by under 1 mV without it.
 - Mismatch beyond the fixed-seed runs of ten samples on the stress, power-up,
   clamp timer and phase rows, and the differential SFDR's ten samples at
   ss_cold.

@@ -9,7 +9,9 @@ drawn, one more reviewer read the plan of the drawn core and of the model and
 found 14 to 18. The plan beyond the specification was read by one more
 reviewer before the phase generator and the hold array were drawn, and found
 19 to 22. The plan of the per-pad macro was read by one more reviewer before
-it was drawn, and found 23 to 27.
+it was drawn, and found 23 to 27. The plan after the macro (sign-off on two
+cores, one detector per clamp and the whole cell drawn) was read by one more
+reviewer before any of it was built, and found 28 to 33.
 
 All five analog blocks are now drawn, and the per-pad part (both clamps, the
 detector, the switch and the hold array) is drawn as one macro. Every run of
@@ -333,12 +335,12 @@ Findings
        the stress to VDD2 took CI from 95 to 143, 183 and 196 CPU-minutes in
        three runs on one machine (finding 17), more than the 13 to 18
        of the plan, because the 4 um fingers doubled the clamp's devices. The
-       start-up record now ends 1.8 us after reset release (18 samples, 16
-       needed). With the differential version, ``.ci/run`` in a clean clone of
+       start-up record then ended 1.8 us after reset release (18 samples,
+       16 needed), and now ends with the sixteenth. With the differential version, ``.ci/run`` in a clean clone of
        e5d7c68 took 36 min 8 s and 217 CPU-minutes, of which the differential
        record took 38, and one of b14c025 took 43 min 41 s and 262, over the
-       budget; the overrun is open in
-       signoff/pending (ci_budget). The differential
+       budget; the overrun stood in signoff/pending (ci_budget) until
+       finding 30. The differential
        mismatch run is ``make diff-mismatch``, ten samples at ss_cold, which
        gave 91.98 to 96.49 dB (at least 80) on 2026-12-23, with the HD2 of the
        difference 100.6 dB or more below the fundamental, and 91.65 to
@@ -434,16 +436,83 @@ Findings
        figures in a hand run at its row's worst corner (tt for start-up,
        which gives 3 samples at every corner), and the full run moved only
        the 10 us pad ramp's current at the cold corners, from 0.0245 to
-       0.0222 uA. ``make check`` runs the differential record beside the
-       other configurations. The clean-clone run of ``.ci/run`` on fbb75a3
+       0.0222 uA. ``make check`` then ran the differential record beside
+       the other configurations. The clean-clone run of ``.ci/run`` on fbb75a3
        took 26 min 45 s and 173.0 CPU-minutes on 8 cores, against 217 and
        262 before the records were shortened, and one on bdd2d33 (the same
        geometry) took 29 min 49 s and 199.7; four earlier clean-clone runs
        of the same circuits, benches and drawn geometry, on commits that
        were not kept, took 28 min 56 s and 191.6, 31 min 14 s and 206.2,
        27 min 24 s and 182.2, and 28 min 27 s and 188.0, each with the same
-       figures. That leaves no headroom for a slower machine; the budget
-       stays open in signoff/pending (ci_budget)
+       figures. That left no headroom for a slower machine (see finding 30)
+   * - 28
+     - The stress-path resistors sit in the per-pad subcircuit inside
+       halo_cell, so a drawn halo_cell, simulated as its flat extraction,
+       leaves both clamps loose and voids the @r probes.
+     - serious
+     - The top's schematic holds the macros with the clamp pins as ports; an
+       unlisted wrapper with each pad's resistors is what whole-cell decks
+       instantiate; both clamp gates and VDD2_E nets labelled in each top.
+     - whole-cell rows against the figures before the top is drawn
+     - planned for the drawn top cells
+   * - 29
+     - The top schematics would include the project's own synthesis of the
+       logic while the routed GDS holds the flow's netlist, so LVS of both
+       tops fails by construction.
+     - serious
+     - The logic's SPICE netlist is written from the flow's final Verilog,
+       physical-only cells left out, and both tops include it.
+     - LVS of each top cell's configuration
+     - planned for the drawn top cells
+   * - 30
+     - The listed savings do not bring 241 CPU-minutes under two cores' 120
+       minutes, and the next steps add runs. Measured: 1 h 48 min 48 s and
+       208 CPU-minutes pinned to two cores.
+     - serious
+     - Rows about the per-pad part run on it alone with the phase generator at
+       rest; the track-and-hold bench starts its levels in the first track
+       phase and takes a 0.2 ns step; the start-up record takes a step of up
+       to 1 ns; records end once read; ``make check`` runs one sign-off a core
+       and fills halo's fault phase with the other configurations. Both
+       figures are measured on a clean clone before each landing.
+     - ``.ci/run`` under ``taskset -c 0,1``, and on 8 cores with the landing
+     - 83 min 0 s and 156.2 CPU-minutes pinned to two cores (revision
+       07e3e68), within the 90 minutes; 8 cores not measured here. Every row,
+       corner, mismatch sample and fault still runs; the figures that moved
+       are listed under Runs
+   * - 31
+     - Giving C_E's lower plate its own pin moves the lines that the
+       detector-well patch carries as context, so the fault would error in
+       place of being caught.
+     - serious
+     - The patch is regenerated with the redrawn detector; both detectors are
+       one cell, so both wells go in fault.
+     - the faults check of halo.toml
+     - planned for the detector per clamp
+   * - 32
+     - A flow GDS behind a phony target reruns OpenROAD on every build and
+       layout fault.
+     - minor
+     - The flow's GDS becomes a file target; layout faults build named files.
+     - CI time with the landing
+     - The detector-well fault builds the detector's and the macro's GDS, and
+       the phase buffer's fault the buffer's, in place of ``make layout``;
+       each is still caught (stress 2.43 to 6.82 V, four corners of five
+       outside; skew 1.25 to 1.26 ns). The flow's GDS target is planned for
+       the drawn top cells
+   * - 33
+     - Only the hold-phase fault moves a figure of the model, through the
+       fitted sampling instant; moving it to a short bench outside the model
+       would lose that.
+     - minor
+     - The fault stays on the fitted sampling instant, whose bench may be
+       shortened; once the top is drawn the slip is planted in it too.
+     - the faults check of halo.toml
+     - The fault still fails sample_lead at every corner, 0.015 to 0.108 ns
+       against 0.15 ns, on the track-and-hold bench of 0.92 us in place of
+       1.22 us; its five runs and the other three faults took 6 min 3 s in
+       all. Planting it in the
+       drawn top is planned for that step
 
 Runs
 ----
@@ -467,6 +536,97 @@ The results of findings 23 to 27 come from the clean-clone run of ``.ci/run``
 takes the per-pad part as the extracted macro. That run's figures for every
 row are in the datasheet (Results, and Per-pad macro for what moved); the
 entries above keep the figures of the runs that they name.
+
+The results of findings 30, 32 and 33 come from the clean-clone run of
+``.ci/run`` on revision 07e3e68 on 2026-12-24, with an empty HOME and pinned
+to two cores with ``taskset -c 0,1``. It passed in 83 min 0 s (4980 s) and
+156.2 CPU-minutes (155.1 user, 1.1 sys), against 1 h 48 min 48 s and 208
+CPU-minutes before. halo's rows took 2800 s, its four planted faults 363 s,
+the blocks' configurations ran beside the faults on the other core, and the
+differential record took 1762 s after halo. The next revision changes only how
+``make check`` places the differential record on seven or more cores, which a
+stand-in for signoff checked on one, two and eight cores, and the documents.
+No run on 8 cores was made here. The simulations of that run, summed from
+their run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Core-minutes
+   * - the differential record, 5 runs
+     - 50.2
+   * - the 64-sample record, 5 runs
+     - 35.4
+   * - the model bench (track-and-hold, protection and its own record), 5 runs
+     - 19.4
+   * - the switch bench, 15 runs with its ten mismatch samples
+     - 6.5
+   * - the start-up record, 5 runs
+     - 6.2
+   * - power-up, 30 runs with the twenty mismatch samples
+     - 5.3
+   * - the track-and-hold bench, 5 runs
+     - 4.3
+   * - every other run of halo, 82 runs
+     - 15.8
+
+Every row, corner, mismatch sample and fault of the run before still ran.
+The figures that moved, against the clean-clone run of fbb75a3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+     - Why
+   * - Fitted sampling instant ahead of PHI1's fall (sample_lead), tt
+     - 0.414 ns
+     - 0.419 ns
+     - the track-and-hold bench starts its levels 300 ns earlier (2 ps) and
+       takes a 0.2 ns step (4 ps); the fault still takes it to 0.015 to
+       0.108 ns
+   * - Model against transistors, largest held difference
+     - 0.066 mV (tt), 0.20 mV (ss_hot)
+     - 0.072 mV (tt), 0.18 mV (ff_hot)
+     - the same two changes of the fit
+   * - Model SFDR at 31/64 fs, tt (single-ended, differential)
+     - 88.3 dB, 94.1 dB
+     - 85.6 dB, 99.2 dB
+     - the curvature of tau, which five levels resolve only to a few fs/V²
+       (datasheet, Real-number model)
+   * - Clamp timer margin, stress to VSS2
+     - +0.008 V (tt), -0.128 V (ss_hot)
+     - +0.009 V (tt), -0.127 V (ss_hot)
+     - the protection rows run without the logic and its load on VDD2
+   * - VDD2's peak in the stress to VSS2, ss_hot
+     - 1.5949 V
+     - 1.5956 V
+     - as above
+   * - Pad against VDD2 in the stress to VDD2, ss_hot
+     - 2.1948 V
+     - 2.1960 V
+     - as above
+   * - Mclamp's peak at power-up, 1 us ramp, at tt and ss_cold
+     - 0.027 and 0.109 uA
+     - 0.025 and 0.090 uA
+     - as above; ff_hot, the worst corner, gave 2.325 uA both times
+   * - Stress and power-up mismatch rows
+     - 1.874 to 1.881 V (stress, tt)
+     - 1.874 to 1.881 V
+     - each sample draws anew, since the devices of the run changed; the
+       ranges stayed within 1 mV on the pad
+   * - Start-up, 64-sample and differential records
+     - as printed
+     - the same to the printed digit
+     - the start-up record takes a step of up to 1 ns, and the records end
+       once their last sample is read
+
+The stress, leakage, pad-ramp and power-up rows are now met on extracted
+netlists alone, since their decks no longer hold the standard cells. The pad
+peaks at 0.3 and 0.5 A, the leakage and the pad ramp gave the earlier figures
+within 1 mV and 0.1 nA.
 
 Crossings
 ---------

@@ -340,7 +340,8 @@ A maximum step of 0.5 ns in place of 0.2 ns took 9.0 min while five other
 runs shared the machine, so it saved nothing that we could see, and the KLU
 solver took 1 min 17 s against 1 min 7 s on the first 1.5 us. Only the pad-capacitance bench, which has no fast edge after
 its start, now runs with a 0.5 ns step, at half its time and within 0.05% of
-its figures.
+its figures, and the start-up record with a step of up to 1 ns (see Sign-off
+that did not fit two cores).
 
 With the macro, the same step was tried once more on the sampling record,
 each run alone on an otherwise idle machine (hand runs of ``signoff sim
@@ -356,6 +357,44 @@ The power-up record waits 10 us with the pad at 0.6 V before VDD2 ramps. A
 wait of 3 us (hand run at ff_hot, both ramps) gave the same Mclamp peaks but
 took Mclamp_dd's from 2.30 to 1.78 uA (1 us ramp) and 2.25 uA (10 us ramp),
 since its off-current is still rising at 3 us, so the record keeps its 10 us.
+
+Sign-off that did not fit two cores
+-----------------------------------
+Pinned to two cores, ``.ci/run`` took 1 h 48 min 48 s of its 120 minutes, and
+the next steps add runs. The cost of a whole-cell run is almost all device
+evaluation: in a hand run of the track-and-hold deck to 0.3 us at tt, 19.0 s
+of the 20.9 s went into loading the devices, and with the logic's 256
+transistors replaced by a resistor on SAMPLE_EN the load took 10.8 s. The
+records need the logic, but the protection rows only need it in reset, so
+they now run on the per-pad part with the phase generator at rest
+(bench/pad_at_rest.spice), which halved power-up (21.6 s against 40.2 s for
+both ramps at ff_hot, with the same peaks). Holding the three phases with
+resistors in place of the phase generator at rest took 18.6 s and gave the
+same peaks as well, but then resistors stand in for a block of the cell, so
+it was not kept.
+
+The start-up record took a step of 0.2 ns through the whole supply ramp,
+where nothing moves fast. With the step left to the solver up to 1 ns the
+record has 40% of the timepoints and its held samples agree within 2 uV at
+tt, and in the clean-clone run it took 6.2 core-minutes for five corners.
+
+The track-and-hold bench waited five periods for a boost capacitor that is
+already charged in the first track phase, and ran a 0.1 ns step. Starting the
+levels in the first track phase and taking a 0.2 ns step each moved the
+fitted sampling instant by 2 to 4 ps, but each also moved the quadratic
+coefficient of tau by about a third, and with it the model's SFDR at 31/64 fs
+from 88.3 to 85.6 dB at tt. The fit over five levels does not resolve tau's
+curvature well enough for the model's spectrum to be better than a few dB;
+the held samples that the model row judges moved by 6 uV. A denser set of
+levels would pin the curvature down, at the cost of the time just saved, and
+is not done.
+
+On two cores the differential record's five runs take three rounds, and the
+last leaves a core idle for one run (about 10 minutes). halo's planted faults
+leave one idle for six minutes too, which the blocks' configurations fill
+(they ended 6 s before halo in the clean-clone run). Started beside halo's faults on the one free core, the record would run
+its corners one after another and end later, so on two cores it waits for
+halo.
 
 A Metal3 island on the detector's VDD2 drop
 -------------------------------------------

@@ -31,48 +31,12 @@ comparator.
                                           Mb to VSS2 ── BOT
 ```
 
-The clamps, the detector, the switch, the hold array and the stress-path
-resistors form the per-pad part, halo_pad, which both versions instantiate.
-Its devices are drawn as one macro, halo_macro (228.5 x 80 um), to be placed
-beside a bond pad, and the resistors stand for the stress path's metal
-between the macro's pins, which the chip joins with the integrator's straps
-(layout/halo_straps.tcl):
-
-```
-        VDD2 ═══════════════════════ top edge, Metal1 (TopMetal1 over the clamps)
-        ┌──────────────┬──────────┬─────────────┬─────────────────┐
-        │ clamp_dd     │          │             │                 │
-        │ (mirrored)   │          │             │                 │
-  PAD ──┤ landing,     │ detector │ bootswitch  │ holdarray       ├── HOLD (Metal5)
-        │ TopMetal2    │          │ M_S, C_B    │ C_H, C_CM, Mb   │
-        │ clamp        │          │             │                 ├── BOT (Metal3)
-        └──────────────┴──────────┴─────────────┴─┬──┬──┬─────────┘
-        VSS2 ═══════════════ bottom edge         PHI1 PHI1B PHI1E (Metal2)
-```
-
-In halo_diff the phase buffer drives each side's phases through a matched
-driver:
-
-```
-            ┌─────────────── halo_pad, P side ────────────────┐
-  PAD_P ───►│ clamp, clamp_dd, detector, bootswitch,          │───► HOLD_P, BOT_P
-            │ holdarray, stress-path resistors                │
-            └─────────────────────────────────────▲───────────┘
-                                                  │ PHI1_P, PHI1B_P, PHI1E_P
-   CLK ──► phasegen ── PHI1, PHI1B, PHI1E ──► phasebuf
-   RST_N ─► halo_ctrl ─ SAMPLE_EN ┘               │ PHI1_N, PHI1B_N, PHI1E_N
-            └─ VALID                              │
-            ┌─────────────────────────────────────▼───────────┐
-  PAD_N ───►│ halo_pad, N side                                │───► HOLD_N, BOT_N
-            └─────────────────────────────────────────────────┘
-```
-
 ## Results
 
 The figures come from one run of `make check` (2026-12-24), the clean-clone
-run of `.ci/run` on revision fbb75a3, which runs `signoff run` on every
-configuration in signoff/ over the five corners (tt 1.2 V 27 C; ss 1.08 V at
--40 and 125 C; ff 1.32 V at -40 and 125 C). Every whole-cell row simulates
+run of `.ci/run` on revision 07e3e68 pinned to two cores, which runs `signoff
+run` on every configuration in signoff/ over the five corners (tt 1.2 V 27 C;
+ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and 125 C). Every whole-cell row simulates
 the per-pad part as the drawn macro extracted as one netlist (capacitance
 only, with the couplings between its blocks), the phase generator as its
 extracted block, the control logic as its synthesized netlist of standard
@@ -80,7 +44,10 @@ cells, and 10 fF of estimated wiring on each phase. The metal of the stress
 path is resistors between the macro's pins (route estimate plus the drawn
 squares at maximum sheet resistance), one pair for each clamp. The switch's
 rows come from its own bench on the extracted phase generator, switch and
-hold array. Stress figures are channel conduction only, because the models
+hold array. The protection rows (stress, power-up, leakage and the pad ramp)
+simulate the per-pad part with the extracted phase generator at rest and
+SAMPLE_EN held low, as the logic holds it in reset, so they run on extracted
+netlists alone. Stress figures are channel conduction only, because the models
 have no parasitic npn, and are extrapolations beyond the 1.5 V to which the
 cards are fitted. The [datasheet](doc/datasheet.rst) has the full table, the
 plots and what was not simulated.
@@ -93,19 +60,19 @@ plots and what was not simulated.
 | Start-up, samples after reset | at most 8 | 3 | 3 |
 | Pad peak, 0.3 A stress to VSS2 | at most 3.0 V | 1.88 V | 2.33 V (ss_hot) |
 | Pad peak, 0.5 A stress to VSS2 | at most 3.3 V (stretch) | 2.53 V | 3.28 V (ss_hot) |
-| Pad peak against VDD2, 0.3 A stress to VDD2 (our own) | at most 3.0 V | 1.95 V | 2.19 V (ss_hot) |
-| VDD2's peak in the 0.3 A stress to VSS2 (our own) | at most 3.0 V | 1.24 V | 1.59 V (ss_hot) |
-| Peak clamp current at power-up, Mclamp / Mclamp_dd | at most 50 uA | 0.03 / 0.59 uA | 2.3 / 2.3 uA (ff_hot) |
+| Pad peak against VDD2, 0.3 A stress to VDD2 (our own) | at most 3.0 V | 1.95 V | 2.20 V (ss_hot) |
+| VDD2's peak in the 0.3 A stress to VSS2 (our own) | at most 3.0 V | 1.24 V | 1.60 V (ss_hot) |
+| Peak clamp current at power-up, Mclamp / Mclamp_dd | at most 50 uA | 0.02 / 0.59 uA | 2.3 / 2.3 uA (ff_hot) |
 | Pad leakage at 125 C, VDD2 off / on | at most 10 uA | 2.1 / 1.1 uA | 8.5 / 4.6 uA (ff) |
 | Pad capacitance at 10 MHz, track / hold | at most 10 pF in track | 7.18 / 1.02 pF | 7.80 / 1.03 pF (ss_hot) |
-| Model against transistors, largest held difference | at most 3 mV | 0.066 mV | 0.20 mV (ss_hot) |
+| Model against transistors, largest held difference | at most 3 mV | 0.072 mV | 0.18 mV (ff_hot) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
 | Routed logic, setup / hold slack, slow and fast, 5% derate | at least 0 ns | | 9.48 / 0.128 ns |
 | Routed logic, detailed-route violations | 0 | | 0 |
 | Lowest BOT in hold | at least -50 mV | -28.7 mV | -34.1 mV (ss_hot) |
 | Largest gate voltage of any switch, phase or hold device | at most 1.65 V | 1.30 V | 1.44 V (ff_hot) |
 | Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open, out of reach) | 1.018 | 1.0225 (ss_cold) |
-| Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open) | +0.008 / -0.137 V | -0.128 / -0.258 V (ss_hot) |
+| Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open) | +0.009 / -0.137 V | -0.127 / -0.257 V (ss_hot) |
 
 The model figure compares the fitted real-number model with the extracted
 macro on 16 samples at 7/16 fs at each corner. The pad capacitance is read
@@ -153,35 +120,71 @@ and the phase buffer's N-side PHI1E driver fed from PHI1 (the buffer's
 skew).
 
 CI runs both versions and the macro's own configuration. `.ci/run` in a clean
-clone of revision fbb75a3 passed in 26 min 45 s and 173.0 CPU-minutes on an
-8-core machine, with 170 tests passing, and one of bdd2d33, where the macro's
-script reads the blocks' bounding boxes from their layouts (the same
-geometry), gave the same figures in 29 min 49 s and 199.7 CPU-minutes. Four earlier clean-clone runs of the
-same circuits, benches and drawn geometry, on commits that were not kept, gave
-the same figures in 28 min 56 s and 191.6 CPU-minutes, 31 min 14 s and 206.2,
-27 min 24 s and 182.2, and 28 min 27 s and 188.0, each on 8 cores. `make
-check` runs the differential record beside the other configurations, so that
-its five long runs fill the cores that the others leave idle. The runs sit
-around the aims of 30 minutes and about 190 CPU-minutes (two of them over
-the CPU aim, one of those over both), without the quarter of headroom that a slower machine needs (the same code has measured
-1.3 times more CPU on another), so the budget stays open in `signoff/pending`.
-Earlier clean-clone runs, before the whole-cell records were shortened, took
-217 and 262 CPU-minutes.
+clone of revision 07e3e68 with an empty HOME, pinned to two cores with
+`taskset -c 0,1`, passed in 83 min 0 s and 156.2 CPU-minutes (155.1 user,
+1.1 sys), with 170 tests passing: halo took 47 minutes for its rows and 6 for
+its planted faults, and the differential record 29. The next revision changes
+only how `make check` places the differential record on seven or more cores,
+and the documents. `make check` runs one sign-off a core: halo first on every
+core, the blocks on the other cores while halo reruns its faults, and the
+differential record after it, or beside the faults where five cores are left
+for its five corners. The run on 8 cores is that of the landing's CI, not
+measured here. Before these changes the same sign-off took 1 h 48 min 48 s and
+208 CPU-minutes pinned to two cores, and 37 min 6 s and 241 CPU-minutes on 8.
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
-row, out of reach after four recorded attempts; the two clamp timer margins,
+row, out of reach after four recorded attempts, and the two clamp timer margins,
 which the second clamp took below zero at the start of the pulse (four
-recorded attempts in doc/attempts); and the CI budget, which has no headroom for a slower machine. The release runs are
+recorded attempts in doc/attempts). The release runs are
 recorded in `doc/design_review.rst` (Release). The review of the plan and its
 results, with the runs at the crossings of the corners, are in
 `doc/design_review.rst`, and the design failures met on the way in
 `doc/failures.rst`.
 
+## Per-pad macro and differential version
+
+The clamps, the detector, the switch, the hold array and the stress-path
+resistors form the per-pad part, halo_pad, which both versions instantiate.
+Its devices are drawn as one macro, halo_macro (228.5 x 80 um), to be placed
+beside a bond pad, and the resistors stand for the stress path's metal
+between the macro's pins, which the chip joins with the integrator's straps
+(layout/halo_straps.tcl):
+
+```
+        VDD2 ═══════════════════════ top edge, Metal1 (TopMetal1 over the clamps)
+        ┌──────────────┬──────────┬─────────────┬─────────────────┐
+        │ clamp_dd     │          │             │                 │
+        │ (mirrored)   │          │             │                 │
+  PAD ──┤ landing,     │ detector │ bootswitch  │ holdarray       ├── HOLD (Metal5)
+        │ TopMetal2    │          │ M_S, C_B    │ C_H, C_CM, Mb   │
+        │ clamp        │          │             │                 ├── BOT (Metal3)
+        └──────────────┴──────────┴─────────────┴─┬──┬──┬─────────┘
+        VSS2 ═══════════════ bottom edge         PHI1 PHI1B PHI1E (Metal2)
+```
+
+In halo_diff the phase buffer drives each side's phases through a matched
+driver:
+
+```
+            ┌─────────────── halo_pad, P side ────────────────┐
+  PAD_P ───►│ clamp, clamp_dd, detector, bootswitch,          │───► HOLD_P, BOT_P
+            │ holdarray, stress-path resistors                │
+            └─────────────────────────────────────▲───────────┘
+                                                  │ PHI1_P, PHI1B_P, PHI1E_P
+   CLK ──► phasegen ── PHI1, PHI1B, PHI1E ──► phasebuf
+   RST_N ─► halo_ctrl ─ SAMPLE_EN ┘               │ PHI1_N, PHI1B_N, PHI1E_N
+            └─ VALID                              │
+            ┌─────────────────────────────────────▼───────────┐
+  PAD_N ───►│ halo_pad, N side                                │───► HOLD_N, BOT_N
+            └─────────────────────────────────────────────────┘
+```
+
 ## Use
 
 The sign-off tool `signoff` is needed, with ngspice, Yosys, Icarus Verilog,
 OpenROAD-flow-scripts at `$FLOW_HOME`, Magic, Netgen, KLayout and the IHP
-SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
+SG13G2 kit under `$PDK_ROOT`; `make check` also takes `taskset` from
+util-linux. signoff's last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the open
 list.
 
