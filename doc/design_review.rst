@@ -545,7 +545,8 @@ CPU-minutes before. halo's rows took 2800 s, its four planted faults 363 s,
 the blocks' configurations ran beside the faults on the other core, and the
 differential record took 1762 s after halo. The next revision changes only how
 ``make check`` places the differential record on seven or more cores, which a
-stand-in for signoff checked on one, two and eight cores, and the documents.
+stand-in for signoff checked on one, two and eight cores, the documents,
+their plots and one plot's footnote.
 No run on 8 cores was made here. The simulations of that run, summed from
 their run folders:
 
