@@ -543,7 +543,7 @@ to two cores with ``taskset -c 0,1``. It passed in 83 min 0 s (4980 s) and
 156.2 CPU-minutes (155.1 user, 1.1 sys), against 1 h 48 min 48 s and 208
 CPU-minutes before. halo's rows took 2800 s, its four planted faults 363 s,
 the blocks' configurations ran beside the faults on the other core, and the
-differential record took 1762 s after halo. The next revision changes only how
+differential record took 1762 s after halo. Later revisions change only how
 ``make check`` places the differential record on seven or more cores, which a
 stand-in for signoff checked on one, two and eight cores, the documents,
 their plots and one plot's footnote.

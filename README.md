@@ -123,7 +123,7 @@ CI runs both versions and the macro's own configuration. `.ci/run` in a clean
 clone of revision 07e3e68 with an empty HOME, pinned to two cores with
 `taskset -c 0,1`, passed in 83 min 0 s and 156.2 CPU-minutes (155.1 user,
 1.1 sys), with 170 tests passing: halo took 47 minutes for its rows and 6 for
-its planted faults, and the differential record 29. The next revision changes
+its planted faults, and the differential record 29. Later revisions change
 only how `make check` places the differential record on seven or more cores,
 the documents, their plots and one plot's footnote. `make check` runs one sign-off a core: halo first on every
 core, the blocks on the other cores while halo reruns its faults, and the
