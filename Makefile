@@ -90,10 +90,12 @@ diff-mismatch: rtl layout
 
 # Sign-off of every configuration, the open items and the tests, as CI runs
 # them. Everything runs even after a failure, and any failure fails the target.
-# signoff takes a job for each core that it may use, so no two sign-offs share
-# a core. halo goes first on every core. Once its rows are read it only reruns
-# its planted faults, one simulation at a time, and the other configurations
-# then run on the remaining cores. Where those leave five cores for the
+# signoff takes a job for each core that it may use, so sign-offs that run
+# together get cores of their own and never start more simulations than there
+# are cores. halo goes first on every core. Once its rows are read (signoff
+# writes spec/values.csv then; if it never does, the rest waits for halo to
+# end) it only reruns its planted faults, one simulation at a time, and the
+# other configurations then run on the remaining cores. Where those leave five cores for the
 # differential record's five corners and at least one for the blocks, both
 # start then; otherwise the blocks start then and the record runs on every
 # core after halo.

@@ -417,8 +417,9 @@ The model's SFDR at 31/64 fs is 85.6 dB at tt, 1.8 dB under the transistors'
 87.5 dB. Its third harmonic comes mostly from the curvature of tau, which the
 fit over five levels resolves only to a few fs/V². Starting the levels 300 ns
 earlier, or taking a 0.2 ns step in place of 0.1 ns, each moved the quadratic
-coefficient of tau from 0.016 to 0.012 ns/V² at tt, and with both it is
-0.009 ns/V². That took the model's SFDR from 88.3 to 85.6 dB, and that of the
+coefficient of tau from 0.016 to 0.012 ns/V² at tt (``signoff sim`` runs on
+the extracted macro), and with both it is 0.009 ns/V² in the run named under
+Results. That took the model's SFDR from 88.3 to 85.6 dB, and that of the
 differential model at 31/64 fs from 94.1 to 99.2 dB, while the largest held
 difference against the transistors moved from 0.066 to 0.072 mV. A spectrum
 of the model at this level is therefore good to a few dB.

@@ -472,7 +472,8 @@ Findings
      - Rows about the per-pad part run on it alone with the phase generator at
        rest; the track-and-hold bench starts its levels in the first track
        phase and takes a 0.2 ns step; the start-up record takes a step of up
-       to 1 ns; records end once read; ``make check`` runs one sign-off a core
+       to 1 ns; records end once read; ``make check`` runs no more simulations
+       than cores
        and fills halo's fault phase with the other configurations. Both
        figures are measured on a clean clone before each landing.
      - ``.ci/run`` under ``taskset -c 0,1``, and on 8 cores with the landing

@@ -362,13 +362,15 @@ Sign-off that did not fit two cores
 -----------------------------------
 Pinned to two cores, ``.ci/run`` took 1 h 48 min 48 s of its 120 minutes, and
 the next steps add runs. The cost of a whole-cell run is almost all device
-evaluation: in a hand run of the track-and-hold deck to 0.3 us at tt, 19.0 s
+evaluation: in a hand run of the track-and-hold deck to 0.3 us at tt, with
+the macro and the phase generator extracted (ngspice's rusage), 19.0 s
 of the 20.9 s went into loading the devices, and with the logic's 256
 transistors replaced by a resistor on SAMPLE_EN the load took 10.8 s. The
 records need the logic, but the protection rows only need it in reset, so
 they now run on the per-pad part with the phase generator at rest
-(bench/pad_at_rest.spice), which halved power-up (21.6 s against 40.2 s for
-both ramps at ff_hot, with the same peaks). Holding the three phases with
+(bench/pad_at_rest.spice), which halved power-up (21.6 s against 40.2 s of
+CPU for both ramps at ff_hot, with the same peaks, in ``signoff sim`` runs on
+the extracted macro on 2026-12-24, before revision 07e3e68). Holding the three phases with
 resistors in place of the phase generator at rest took 18.6 s and gave the
 same peaks as well, but then resistors stand in for a block of the cell, so
 it was not kept.
@@ -376,12 +378,13 @@ it was not kept.
 The start-up record took a step of 0.2 ns through the whole supply ramp,
 where nothing moves fast. With the step left to the solver up to 1 ns the
 record has 40% of the timepoints and its held samples agree within 2 uV at
-tt, and in the clean-clone run it took 6.2 core-minutes for five corners.
+tt (``signoff sim`` on the extracted macro, before revision 07e3e68), and in the clean-clone run it took 6.2 core-minutes for five corners.
 
 The track-and-hold bench waited five periods for a boost capacitor that is
 already charged in the first track phase, and ran a 0.1 ns step. Starting the
 levels in the first track phase and taking a 0.2 ns step each moved the
-fitted sampling instant by 2 to 4 ps, but each also moved the quadratic
+fitted sampling instant by 2 to 4 ps at tt (``signoff sim`` on the extracted
+macro, before revision 07e3e68), but each also moved the quadratic
 coefficient of tau by about a third, and with it the model's SFDR at 31/64 fs
 from 88.3 to 85.6 dB at tt. The fit over five levels does not resolve tau's
 curvature well enough for the model's spectrum to be better than a few dB;

@@ -125,7 +125,7 @@ clone of revision 07e3e68 with an empty HOME, pinned to two cores with
 1.1 sys), with 170 tests passing: halo took 47 minutes for its rows and 6 for
 its planted faults, and the differential record 29. Later revisions change
 only how `make check` places the differential record on seven or more cores,
-the documents, their plots and one plot's footnote. `make check` runs one sign-off a core: halo first on every
+the documents, their plots and one plot's footnote. `make check` never runs more simulations than cores: halo first on every
 core, the blocks on the other cores while halo reruns its faults, and the
 differential record after it, or beside the faults where five cores are left
 for its five corners. The run on 8 cores is that of the landing's CI, not
