@@ -478,7 +478,8 @@ Findings
        figures are measured on a clean clone before each landing.
      - ``.ci/run`` under ``taskset -c 0,1``, and on 8 cores with the landing
      - 83 min 0 s and 156.2 CPU-minutes pinned to two cores (revision
-       07e3e68), within the 90 minutes; 8 cores not measured here. Every row,
+       07e3e68), and 86 min 26 s and 163.8 on revision 1c12847, within the
+       90 minutes and over the aim of 80; 8 cores not measured here. Every row,
        corner, mismatch sample and fault still runs; the figures that moved
        are listed under Runs
    * - 31
@@ -548,7 +549,10 @@ differential record took 1762 s after halo. Later revisions change only how
 ``make check`` places the differential record on seven or more cores, which a
 stand-in for signoff checked on one, two and eight cores, the documents,
 their plots and one plot's footnote.
-No run on 8 cores was made here. The simulations of that run, summed from
+A second clean-clone run, of revision 1c12847, pinned to two cores, passed in
+86 min 26 s (5186 s) and 163.8 CPU-minutes with every figure the same; halo's
+rows took 3208 s and the differential record 1582 s. No run on 8 cores was
+made here. The simulations of the first run, summed from
 their run folders:
 
 .. list-table::

@@ -128,7 +128,11 @@ only how `make check` places the differential record on seven or more cores,
 the documents, their plots and one plot's footnote. `make check` never runs more simulations than cores: halo first on every
 core, the blocks on the other cores while halo reruns its faults, and the
 differential record after it, or beside the faults where five cores are left
-for its five corners. The run on 8 cores is that of the landing's CI, not
+for its five corners. A second clean-clone run, of revision 1c12847 with the
+same circuits and benches, passed pinned to two cores in 86 min 26 s and
+163.8 CPU-minutes (162.7 user, 1.1 sys) with the same figures: halo's rows
+took 3208 s in place of 2800 s on the same machine, so two-core runs vary by
+about 4 minutes and sit over the aim of 80. The run on 8 cores is that of the landing's CI, not
 measured here. Before these changes the same sign-off took 1 h 48 min 48 s and
 208 CPU-minutes pinned to two cores, and 37 min 6 s and 241 CPU-minutes on 8.
 
