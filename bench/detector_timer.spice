@@ -1,7 +1,7 @@
 Detector timer, VDD2 floating, pad stepped to 2 V
 .include ../circuit/detector.spice
 
-Xdut PAD VDD2 VDD2_E 0 detector
+Xdut PAD VDD2 VDD2_E 0 0 detector
 
 * floating supply, discharged
 Cvdd2 VDD2 0 10p

@@ -19,7 +19,7 @@ Vreturn vdd2_return 0 0
 Ipad_dd 0 PAD_DD 0
 
 * detector with VDD2 floating and discharged, pad stepped to 2 V from 50 ohm
-Xdetector detector_pad VDD2 VDD2_E 0 detector
+Xdetector detector_pad VDD2 VDD2_E 0 0 detector
 Cvdd2 VDD2 0 10p
 XCgate VDD2_E detector_pad cap_cmim w=5.35u l=5.35u  $ Mp1's gate, as in the detector's own bench
 Vpad pad_source 0 pwl(0 0 0.1n 0 0.3n 2)

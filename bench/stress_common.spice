@@ -1,4 +1,8 @@
 * Pad stress with VDD2 floating, shared by the stress decks
+* The including deck sets the source voltage, vstress, the flat top's length,
+* flat_top, and the run's end, run_stop.
+.csparam flat_top={flat_top}
+.csparam run_stop={run_stop}
 .include pad_at_rest.spice
 
 * per-pad part and CDAC load
@@ -21,17 +25,19 @@ Vreference_gate xreference.gc 0 pwl(0 0 4n 3)
 
 * stress source
 * The source voltage sets the current that flows while the pad sits at its limit,
-* (vstress - limit) / 50 ohm. The flat top lasts 2 ns after a 200 ps rise.
-Vstress stress_source 0 pulse(0 {vstress} 0.1n 0.2n 0.2n 2n 1)
+* (vstress - limit) / 50 ohm. The flat top lasts flat_top after a 200 ps rise.
+Vstress stress_source 0 pulse(0 {vstress} 0.1n 0.2n 0.2n {flat_top} 1)
 Rstress stress_source PAD 50
 
 .control
 set num_threads=1
 save v(PAD) v(VDD2) v(xdut.xpad.xmacro.xclamp_gc) v(xreference.gc) i(vreference_drain)
 
-* Every node starts at 0 V, as on a discharged part. The run ends once the
-* pulse has fallen at 2.5 ns, after every peak and window measured below.
-tran 2p 2.6n uic
+* Every node starts at 0 V, as on a discharged part. The run ends at
+* run_stop, no earlier than the end of the flat top, after every peak and
+* window measured below.
+tran 2p $&run_stop uic
+let window_end = flat_top + 0.3n
 
 * pad and VDD2 peaks, found by the post script
 * Mclamp_dd fires too and charges VDD2, which every device on VDD2 then sees.
@@ -42,7 +48,7 @@ write peak.raw pad_peak_v vdd2_peak_v
 * clamp gate
 * GC is judged from 0.2 ns after the pulse starts to the end of its flat top.
 let gc_low = -1
-meas tran gc_low min v(xdut.xpad.xmacro.xclamp_gc) from=0.3n to=2.3n
+meas tran gc_low min v(xdut.xpad.xmacro.xclamp_gc) from=0.3n to=$&window_end
 if gc_low > 0
   echo "gc_min_v = $&gc_low"
 end
@@ -60,10 +66,11 @@ if gc_low > 0
 end
 
 * clamp gate once the pad has settled
-* VDD2_E rises with VDD2 through Mp3's source junction; this shows what is
-* left of Mp1's drive late in the pulse.
+* VDD2_E rises as Mp2 charges the timer capacitor, and with VDD2 through
+* Mp3's source junction; this shows what is left of Mp1's drive late in the
+* pulse.
 let gc_late = -1
-meas tran gc_late min v(xdut.xpad.xmacro.xclamp_gc) from=0.6n to=2.3n
+meas tran gc_late min v(xdut.xpad.xmacro.xclamp_gc) from=0.6n to=$&window_end
 if gc_late > 0
   if gate_needed > 0
     let late_margin = gc_late - gate_needed

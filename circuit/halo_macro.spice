@@ -9,9 +9,14 @@
 * protection
 * Each clamp's drain and source are pins of their own; the stress path's metal
 * between them and PAD or the rails is a resistor in the level above.
+* Each clamp's trigger has a detector of its own, whose timer capacitor returns
+* to that clamp's return rail: the timer then runs against the rail that the
+* stress returns to, and the other rail, floating, carries the other detector
+* with it and keeps the other clamp off.
 Xclamp PAD_CLAMP vdd2_e CLAMP_SOURCE VSS2 clamp
-Xclamp_dd PAD_CLAMP_DD vdd2_e CLAMP_DD_SOURCE VSS2 clamp
-Xdetector PAD VDD2 vdd2_e VSS2 detector
+Xclamp_dd PAD_CLAMP_DD vdd2_e_dd CLAMP_DD_SOURCE VSS2 clamp
+Xdetector PAD VDD2 vdd2_e VSS2 VSS2 detector
+Xdetector_dd PAD VDD2 vdd2_e_dd VDD2 VSS2 detector
 
 * sampling path
 Xswitch PAD HOLD PHI1 PHI1B VDD2 VSS2 bootswitch

@@ -81,24 +81,23 @@ rect metal6 5.2 2.1 8.0 3.8
 # timer capacitor
 place sg13g2::cap_cmim Ce 14.17 7.67 w 14.14 l 14.14
 
-# substrate tie under the capacitor
-rect psd 7.5 5.0 9.5 5.3
-rect metal1 7.5 5.02 9.5 5.28
-rect psc 7.57 5.07 9.43 5.23
-rect metal2 8.25 4.9 8.75 5.4
-rect metal3 8.25 4.9 8.75 5.4
-rect metal4 8.25 4.9 8.75 5.4
-rect metal5 8.25 4.9 8.75 5.4
-cut via1 8.5 5.15
-cut via2 8.5 5.15
-cut via3 8.5 5.15
-cut via4 8.5 5.15
+# substrate tie
+# Beside the devices, on the pins' edge. The capacitor's Metal5 plate is a pin
+# of its own, RETURN, so the timer can return to either rail while the tie
+# stays on VSS2.
+rect psd 0.2 4.2 2.6 4.5
+rect metal1 0.2 4.22 2.6 4.48
+rect psc 0.27 4.27 2.53 4.43
+rect metal2 0.2 4.2 0.8 4.5
+cut via1 0.45 4.35
 
 # labels
 pin PAD metal2 0.2 2.2 0.6 2.5
 pin VDD2_E metal2 0.2 2.8 0.6 3.1
 pin VDD2 metal2 0.2 3.4 0.6 3.7
-pin VSS2 metal5 8.25 4.9 8.75 5.4
+pin VSS2 metal2 0.2 4.2 0.6 4.5
+rect metal5 8.25 4.9 8.75 5.4
+pin RETURN metal5 8.25 4.9 8.75 5.4
 box values 2.5um 0.52um 3.0um 0.78um
 label nw2 c metal1
 

@@ -3,9 +3,9 @@
 # Floorplan, in um from the lower-left corner (228.5 x 80):
 #
 #   y 72-80  VDD2 rail (TopMetal1 over the clamps, Metal1 across)
-#   y 51-70  clamp_dd, mirrored upside down      |           |              |
-#   y 35-45  PAD landing at x 0, feed to the right | detector  | bootswitch   | holdarray, mirrored
-#   y 10-29  clamp                               |           |              |
+#   y 51-70  clamp_dd, mirrored upside down      | detector_dd, mirrored upside down (y 49-64)
+#   y 35-45  PAD landing at x 0, feed to the right | detector (y 32-48) | bootswitch | holdarray, mirrored
+#   y 10-29  clamp                               |                    |            |
 #   y  0-8   VSS2 rail (TopMetal1 under the clamps, Metal1 across)
 #
 # The bond pad lands at the left edge. HOLD and BOT leave at the right edge,
@@ -52,7 +52,7 @@ proc put {cell name x y flip} {
 }
 
 set cell_of [dict create xclamp clamp xclamp_dd clamp xdetector detector \
-    xswitch bootswitch xhold holdarray]
+    xdetector_dd detector xswitch bootswitch xhold holdarray]
 
 proc spot {name lx ly} {
     global blocks bounds cell_of
@@ -68,6 +68,7 @@ proc spot {name lx ly} {
 put clamp xclamp 2.0 10.0 none
 put clamp xclamp_dd 2.0 51.3 upsidedown
 put detector xdetector 61.0 32.3 none
+put detector xdetector_dd 61.0 49.0 upsidedown
 put bootswitch xswitch 85.0 3.2 none
 put holdarray xhold 168.5 4.75 sideways
 
@@ -105,48 +106,69 @@ rect metal1 55.3 61.8 57.0 68.47
 
 # PAD landing and feed
 # The feed leaves the landing along the gap between the clamps, away from
-# their drain buses, so that no stress current runs in it. It drops to the
-# detector's PAD pin, then runs below the detector to the switch's PAD track.
+# their drain buses, so that no stress current runs in it. It drops to both
+# detectors' PAD pins, then runs below the detectors to the switch's PAD track.
 rect metal7 0 35.0 10.0 45.0
 rect metal6 0 34.0 10.0 45.0
 rect via6 1.0 36.0 9.0 44.0
 rect metal6 10.0 34.0 58.9 36.0
-rect metal6 56.9 13.5 58.9 36.0
+lassign [spot xdetector_dd 0.2 2.35] dx pad_dd_y
+rect metal6 56.8 13.5 58.9 [expr {$pad_dd_y + 0.73}]
 rect metal6 56.9 13.5 84.23 15.5
-stack 57.6 34.65 2 6
-lassign [spot xdetector 0.2 2.35] dx dy
-rect metal2 57.45 [expr {$dy - 0.15}] $dx [expr {$dy + 0.15}]
+foreach detector {xdetector xdetector_dd} {
+    lassign [spot $detector 0.2 2.35] dx dy
+    stack 57.6 $dy 2 6
+    rect metal2 57.45 [expr {$dy - 0.15}] $dx [expr {$dy + 0.15}]
+}
 stack 83.5 14.5 3 6
 lassign [spot xswitch 10.0 8.5] sx sy
 rect metal3 83.1 [expr {$sy - 0.4}] $sx [expr {$sy + 0.4}]
 
-# VDD2_E
-# Short, between the clamps' trigger inputs and the detector, and out of the
-# landing's way.
-set column 59.5
-foreach clamp {xclamp xclamp_dd} {
+# VDD2_E of each clamp
+# Short, from each clamp's trigger input to its own detector, and out of the
+# landing's way: the clamp's below, the clamp_dd's above, each in a Metal3
+# column of its own span.
+foreach {clamp detector column} {xclamp xdetector 59.5 xclamp_dd xdetector_dd 59.5} {
     lassign [spot $clamp 26.65 13.02] px py
     rect metal2 [expr {$px - 0.35}] [expr {$py - 0.1}] $column [expr {$py + 0.1}]
     via via2 metal2 metal3 $column $py
-    lappend vdd2_e_ends $py
+    lassign [spot $detector 0.2 2.95] dx dy
+    rect metal2 [expr {$column - 0.15}] [expr {$dy - 0.15}] $dx [expr {$dy + 0.15}]
+    via via2 metal2 metal3 $column $dy
+    rect metal3 [expr {$column - 0.15}] [expr {min($py, $dy) - 0.15}] \
+        [expr {$column + 0.15}] [expr {max($py, $dy) + 0.15}]
+    dict set vdd2_e_span $detector [list $py $dy $column]
 }
-rect metal3 [expr {$column - 0.15}] [expr {[lindex $vdd2_e_ends 0] - 0.15}] \
-    [expr {$column + 0.15}] [expr {[lindex $vdd2_e_ends 1] + 0.15}]
-lassign [spot xdetector 0.2 2.95] dx dy
-rect metal2 [expr {$column - 0.15}] [expr {$dy - 0.15}] $dx [expr {$dy + 0.15}]
-via via2 metal2 metal3 $column $dy
 
 # detector supply
+# One Metal4 column from the lower detector's VDD2 pin to the VDD2 rail, past
+# the upper detector's pin.
+foreach detector {xdetector xdetector_dd} {
+    lassign [spot $detector 0.2 3.55] dx dy
+    rect metal2 60.15 [expr {$dy - 0.15}] $dx [expr {$dy + 0.15}]
+    via via2 metal2 metal3 60.3 $dy
+    via via3 metal3 metal4 60.3 $dy
+    rect metal3 60.15 $dy 60.45 [expr {$dy + 0.6}]
+}
 lassign [spot xdetector 0.2 3.55] dx dy
-rect metal2 60.15 [expr {$dy - 0.15}] $dx [expr {$dy + 0.15}]
-via via2 metal2 metal3 60.3 $dy
-via via3 metal3 metal4 60.3 $dy
-rect metal3 60.15 $dy 60.45 [expr {$dy + 0.6}]
 rect metal4 60.15 $dy 60.45 [expr {$height - 1.0}]
 stack 60.3 [expr {$height - 1.0}] 1 4
+
+# detector substrate ties, to the spine beside the clamps
+foreach detector {xdetector xdetector_dd} {
+    lassign [spot $detector 0.2 4.35] dx dy
+    rect metal2 56.45 [expr {$dy - 0.15}] [expr {$dx + 0.4}] [expr {$dy + 0.15}]
+    via via1 metal1 metal2 56.6 $dy
+}
+
+# timer capacitors' lower plates
+# The clamp's detector returns to VSS2 below it, the clamp_dd's to VDD2 above.
 lassign [spot xdetector 14.17 0] dx dy
 rect metal5 76.0 1.0 78.0 [expr {$dy + 1.0}]
 stack 77.0 1.0 1 5
+lassign [spot xdetector_dd 14.17 0] dx dy
+rect metal5 76.0 [expr {$dy - 1.0}] 78.0 [expr {$height - 1.0}]
+stack 77.0 [expr {$height - 1.0}] 1 5
 
 # switch supplies
 foreach x {100.5 130.5} {
@@ -203,10 +225,15 @@ pin VSS2 metal1 0 0 $width 2.0
 pin VDD2 metal1 0 [expr {$height - 2.0}] $width $height
 
 # probed nets
-# Under a layout fault signoff reads only the nets labelled here, so the
-# detector's output and both clamp gates carry labels of the top cell.
-box values [format %.3fum [expr {$column - 0.15}]] 40um [format %.3fum [expr {$column + 0.15}]] 40.3um
-label vdd2_e c metal3
+# Under a layout fault signoff reads only the nets labelled here, so both
+# detectors' outputs and both clamp gates carry labels of the top cell.
+foreach {detector name} {xdetector vdd2_e xdetector_dd vdd2_e_dd} {
+    lassign [dict get $vdd2_e_span $detector] py dy column
+    set y [expr {($py + $dy) / 2.0}]
+    box values [format %.3fum [expr {$column - 0.15}]] [format %.3fum $y] \
+        [format %.3fum [expr {$column + 0.15}]] [format %.3fum [expr {$y + 0.3}]]
+    label $name c metal3
+}
 foreach {clamp name} {xclamp xclamp_gc xclamp_dd xclamp_dd_gc} {
     lassign [spot $clamp 0.5 2.95] gx gy
     square metal3 $gx $gy 0.15

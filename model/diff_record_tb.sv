@@ -20,7 +20,7 @@ module diff_record_tb;
   real v_source_p = 0.0;
   real v_source_n = 0.0;
   real i_pad = 0.0;
-  real held, held_p, held_n, v_pad_p, v_pad_n, vdd2_e_p, vdd2_e_n;
+  real held, held_p, held_n, v_pad_p, v_pad_n, vdd2_e_p, vdd2_e_n, vdd2_e_dd_p, vdd2_e_dd_n;
   logic clk = 1'b0;
   logic rst_n;
   logic sample_en, valid, clamp_on_p, clamp_on_n;
@@ -50,6 +50,8 @@ module diff_record_tb;
       .v_pad_n,
       .vdd2_e_p,
       .vdd2_e_n,
+      .vdd2_e_dd_p,
+      .vdd2_e_dd_n,
       .clamp_on_p,
       .clamp_on_n
   );

@@ -23,6 +23,8 @@ module halo_diff_model
     output real          v_pad_n,
     output real          vdd2_e_p,
     output real          vdd2_e_n,
+    output real          vdd2_e_dd_p,
+    output real          vdd2_e_dd_n,
     output logic         clamp_on_p,
     output logic         clamp_on_n
 );
@@ -36,6 +38,7 @@ module halo_diff_model
       .held(held_p),
       .v_pad(v_pad_p),
       .vdd2_e(vdd2_e_p),
+      .vdd2_e_dd(vdd2_e_dd_p),
       .clamp_on(clamp_on_p),
       .return_rail
   );
@@ -49,6 +52,7 @@ module halo_diff_model
       .held(held_n),
       .v_pad(v_pad_n),
       .vdd2_e(vdd2_e_n),
+      .vdd2_e_dd(vdd2_e_dd_n),
       .clamp_on(clamp_on_n),
       .return_rail
   );

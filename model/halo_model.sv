@@ -22,8 +22,10 @@ endpackage
 // edge of CLK gated by SAMPLE_EN, and in hold it carries a pedestal and a
 // droop, both functions of the held value. Under a stress the pad sits on the
 // I-V of the clamp to the stress's return rail (the pad-to-VSS2 clamp against
-// VSS2, the pad-to-VDD2 clamp against VDD2), never below VDD2_E plus that
-// clamp's trigger level, and VDD2_E follows the three VDD2 states.
+// VSS2, the pad-to-VDD2 clamp against VDD2), never below that clamp's detector
+// node plus its trigger level. Each clamp has its own detector, whose C_E is
+// returned to the clamp's rail: VDD2_E to VSS2, VDD2_E_dd to VDD2. Both nodes
+// follow the three VDD2 states.
 module halo_model
   import halo_model_pkg::*;
 (
@@ -35,6 +37,7 @@ module halo_model
     output real          held,
     output real          v_pad,
     output real          vdd2_e,
+    output real          vdd2_e_dd,
     output logic         clamp_on,
     input  return_rail_t return_rail
 );
@@ -158,26 +161,62 @@ module halo_model
     advance();
   end
 
-  // VDD2 state and clamp
-  // A stress to VDD2 finds it at vdd2_v when powered and at 0 V otherwise: held
-  // at 0 V when down, and taken as discharged when floating.
+  // VDD2 state and clamps
+  // VDD2 is vdd2_v when powered and 0 V when down. Floating, it is taken as
+  // discharged (0 V) when a stress returns to it, and otherwise follows the
+  // pad through the pad-to-VDD2 clamp. Each detector node is its C_E's rail
+  // plus the charge on C_E, which relaxes toward the pad minus that rail with
+  // detector_tau_ns; a powered VDD2 holds both nodes at vdd2_v:
+  //   VDD2_E    = VSS2 (0 V) + charge on C_E
+  //   VDD2_E_dd = VDD2 + charge on C_E_dd
+  // C_E_dd holds no charge while VDD2 follows the pad, so VDD2_E_dd is the pad
+  // and the pad-to-VDD2 clamp stays off. In a stress to VDD2, VSS2 floats and
+  // carries VDD2_E along; VDD2_E is kept against VSS2 and sets nothing there.
   real stress_pad_v;
-  real return_v;
+  real return_v;       // return rail under the stress
+  real return_e_v;     // detector node of the return rail's clamp
   real rail_trigger_v;
+  real vdd2_node_v;    // VDD2 as C_E_dd sees it
+  real charge_dd_v;    // voltage across C_E_dd
+  real relax;          // share of the way to the pad covered in one 10 ps step
+  logic to_vdd2;
+  logic vdd2_follows_pad;
 
-  always @(vdd2_state, vdd2_v) if (vdd2_state == VDD2_POWERED) vdd2_e = vdd2_v;
+  always @(vdd2_state, vdd2_v)
+    if (vdd2_state == VDD2_POWERED) begin
+      vdd2_e = vdd2_v;
+      vdd2_e_dd = vdd2_v;
+    end
 
-  initial vdd2_e = 0.0;
+  initial begin
+    vdd2_e = 0.0;
+    vdd2_e_dd = 0.0;
+    charge_dd_v = 0.0;
+  end
 
   always #10 begin
-    return_v = return_rail == RETURN_VDD2 && vdd2_state == VDD2_POWERED ? vdd2_v : 0.0;
-    rail_trigger_v = return_rail == RETURN_VDD2 ? trigger_dd_v : trigger_v;
+    to_vdd2 = return_rail == RETURN_VDD2;
+    vdd2_follows_pad = vdd2_state == VDD2_FLOATING && !(i_pad > 0 && to_vdd2);
+    if (vdd2_state == VDD2_POWERED || vdd2_follows_pad) charge_dd_v = 0.0;
+
+    // pad on the return rail's clamp, never below its detector node plus trigger
+    return_v = to_vdd2 && vdd2_state == VDD2_POWERED ? vdd2_v : 0.0;
+    return_e_v = to_vdd2 ? return_v + charge_dd_v : vdd2_e;
+    rail_trigger_v = to_vdd2 ? trigger_dd_v : trigger_v;
     stress_pad_v = i_pad > 0 ? return_v + clamp_voltage(return_rail, i_pad) : v_source;
-    if (i_pad > 0 && stress_pad_v < vdd2_e + rail_trigger_v) stress_pad_v = vdd2_e + rail_trigger_v;
+    if (i_pad > 0 && stress_pad_v < return_e_v + rail_trigger_v) stress_pad_v = return_e_v + rail_trigger_v;
     v_pad = stress_pad_v;
-    clamp_on = i_pad > 0 || v_pad - vdd2_e > rail_trigger_v;
+
+    // timers, against 0 V unless VDD2 is powered or, for C_E_dd, follows the pad
+    relax = 1.0 - $exp(-0.01 / detector_tau_ns);
     if (vdd2_state == VDD2_POWERED) vdd2_e = vdd2_v;
-    else vdd2_e = vdd2_e + (v_pad - vdd2_e) * (1.0 - $exp(-0.01 / detector_tau_ns));
+    else vdd2_e = vdd2_e + (v_pad - vdd2_e) * relax;
+    if (vdd2_state != VDD2_POWERED && !vdd2_follows_pad) charge_dd_v = charge_dd_v + (v_pad - charge_dd_v) * relax;
+    vdd2_node_v = vdd2_state == VDD2_POWERED ? vdd2_v : vdd2_follows_pad ? v_pad : 0.0;
+    vdd2_e_dd = vdd2_node_v + charge_dd_v;
+
+    // the return rail's clamp conducts
+    clamp_on = i_pad > 0 || v_pad - (to_vdd2 ? vdd2_e_dd : vdd2_e) > rail_trigger_v;
   end
 
 endmodule

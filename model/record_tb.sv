@@ -17,7 +17,7 @@ module record_tb;
 
   real v_source = 0.0;
   real i_pad = 0.0;
-  real held, v_pad, vdd2_e;
+  real held, v_pad, vdd2_e, vdd2_e_dd;
   logic clk = 1'b0;
   logic rst_n;
   logic sample_en, valid, clamp_on;
@@ -40,6 +40,7 @@ module record_tb;
       .held,
       .v_pad,
       .vdd2_e,
+      .vdd2_e_dd,
       .clamp_on,
       .return_rail
   );

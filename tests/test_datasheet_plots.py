@@ -22,7 +22,7 @@ EXTRACTED = """* The cells of bench test
 .subckt clamp PAD VDD2_E CLAMP_SOURCE VSS2
 .ends clamp
 * detector, extracted by Magic
-.subckt detector PAD VDD2 VDD2_E VSS2
+.subckt detector PAD VDD2 VDD2_E RETURN VSS2
 .ends detector
 * bootswitch, extracted by Magic
 .subckt bootswitch PAD HOLD PHI1 PHI1B VDD2 VSS2

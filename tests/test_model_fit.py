@@ -2,6 +2,7 @@ import math
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import pytest
@@ -193,44 +194,110 @@ def test_sweep_reads_the_printed_fit(tmp_path):
 
 CLAMP_V = [0.5, 0.6, 0.8, 1.0, 1.3, 1.6, 1.9, 2.2]
 CLAMP_DD_V = [0.55, 0.7, 0.9, 1.15, 1.5, 1.85, 2.2, 2.5]
+TRIGGER_V = 0.7
+TRIGGER_DD_V = 0.75
+DETECTOR_TAU_NS = 9.0
+# instants of the protection bench's readings, in ns into the 0.3 A pulse
+PULSE_NS = {"early": 0.2, "late": 2.0, "long": 10.0}
+# The pad takes its floor from the detector node of the 10 ps step before the
+# printed one, which is less than 1 mV behind.
+FLOOR_LAG_V = 2e-3
+
+
+class Reading(NamedTuple):
+    pad: float
+    vdd2_e: float
+    vdd2_e_dd: float
+    clamp_on: int
 
 
 def protection_readings(tmp_path):
-    """Pad, VDD2_E and clamp_on of the protection bench, by case and instant."""
+    """Pad, VDD2_E, VDD2_E_dd and clamp_on of the protection bench, by case and instant."""
     root = BENCH.parent
     image = tmp_path / "protection.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(root / "model" / "halo_model.sv"),
                     str(root / "tests" / "cases" / "model" / "protection_tb.sv")], check=True)
     arguments = [f"+clamp_v_{index}={value}" for index, value in enumerate(CLAMP_V)]
     arguments += [f"+clamp_dd_v_{index}={value}" for index, value in enumerate(CLAMP_DD_V)]
-    output = subprocess.run(["vvp", "-n", str(image), "+vdd2_v=1.2", "+trigger_v=0.7", "+trigger_dd_v=0.75",
-                             *arguments], capture_output=True, text=True, check=True).stdout
+    output = subprocess.run(["vvp", "-n", str(image), "+vdd2_v=1.2", f"+trigger_v={TRIGGER_V}",
+                             f"+trigger_dd_v={TRIGGER_DD_V}", f"+detector_tau_ns={DETECTOR_TAU_NS}", *arguments],
+                            capture_output=True, text=True, check=True).stdout
     readings = {}
     for line in output.splitlines():
         words = line.split()
-        if len(words) == 5:
-            readings[(words[0], words[1])] = (float(words[2]), float(words[3]), int(words[4]))
+        if len(words) == 6 and words[1] in ("idle", *PULSE_NS):
+            readings[(words[0], words[1])] = Reading(*(float(word) for word in words[2:5]), int(words[5]))
     return readings
+
+
+def timer_tau_ns(pad_v, early_v, late_v):
+    """Time constant of a node relaxing toward a steady pad between the early and late readings."""
+    return (PULSE_NS["late"] - PULSE_NS["early"]) / math.log((pad_v - early_v) / (pad_v - late_v))
 
 
 def test_model_clamp_in_each_vdd2_state(tmp_path):
     """Under 0.3 A the pad sits on the clamp's I-V, or a trigger level above a powered VDD2."""
     readings = protection_readings(tmp_path)
-    assert readings[("powered", "idle")] == (0.6, 1.2, 0)
-    assert readings[("powered", "early")][0] == pytest.approx(1.9)
-    assert readings[("floating", "early")][0] == pytest.approx(1.6)
-    assert readings[("floating", "early")][2] == 1
-    assert readings[("floating", "late")][1] > readings[("floating", "early")][1]
+    assert readings[("powered", "idle")] == (0.6, 1.2, 1.2, 0)
+    assert readings[("powered", "early")].pad == pytest.approx(1.9)
+    assert readings[("floating", "early")].pad == pytest.approx(1.6)
+    assert readings[("floating", "early")].clamp_on == 1
+    assert readings[("floating", "late")].vdd2_e > readings[("floating", "early")].vdd2_e
 
 
 def test_model_clamp_to_each_return_rail(tmp_path):
     """Under 0.3 A to VSS2 the pad sits on clamp_v's table, to VDD2 on clamp_dd_v's above VDD2."""
     readings = protection_readings(tmp_path)
     for instant in ("early", "late"):
-        assert readings[("down_to_vss2", instant)][0] == pytest.approx(CLAMP_V[5])
-        assert readings[("down_to_vdd2", instant)][0] == pytest.approx(CLAMP_DD_V[5])
-        assert readings[("down_to_vdd2", instant)][2] == 1
-    assert readings[("powered_to_vdd2", "early")][0] == pytest.approx(1.2 + CLAMP_DD_V[5])
+        assert readings[("down_to_vss2", instant)].pad == pytest.approx(CLAMP_V[5])
+        assert readings[("down_to_vdd2", instant)].pad == pytest.approx(CLAMP_DD_V[5])
+        assert readings[("down_to_vdd2", instant)].clamp_on == 1
+    assert readings[("powered_to_vdd2", "early")].pad == pytest.approx(1.2 + CLAMP_DD_V[5])
+    # a powered VDD2 holds both detector nodes, a VDD2 held down lets both relax toward the pad
+    for instant in ("idle", *PULSE_NS):
+        assert readings[("powered_to_vdd2", instant)][1:3] == (1.2, 1.2)
+    for case in ("down_to_vss2", "down_to_vdd2"):
+        assert readings[(case, "late")].vdd2_e > readings[(case, "early")].vdd2_e
+        assert readings[(case, "late")].vdd2_e_dd > readings[(case, "early")].vdd2_e_dd
+
+
+def test_model_clamp_to_vss2_times_against_vss2(tmp_path):
+    """Stress to VSS2, VDD2 floating: VDD2 and VDD2_E_dd follow the pad, VDD2_E times the pad-to-VSS2 clamp."""
+    readings = protection_readings(tmp_path)
+    idle = readings[("floating", "idle")]
+    assert idle.pad == pytest.approx(0.6) and idle.vdd2_e_dd == pytest.approx(0.6) and idle.clamp_on == 0
+    for instant in PULSE_NS:
+        reading = readings[("floating", instant)]
+        assert reading.clamp_on == 1
+        assert reading.vdd2_e_dd == pytest.approx(reading.pad)
+        assert reading.pad == pytest.approx(max(CLAMP_V[5], reading.vdd2_e + TRIGGER_V), abs=FLOOR_LAG_V)
+    early, late, long = (readings[("floating", instant)] for instant in PULSE_NS)
+    assert early.pad == pytest.approx(CLAMP_V[5]) and late.pad == pytest.approx(CLAMP_V[5])
+    assert early.vdd2_e < late.vdd2_e < long.vdd2_e
+    assert timer_tau_ns(CLAMP_V[5], early.vdd2_e, late.vdd2_e) == pytest.approx(DETECTOR_TAU_NS, rel=1e-2)
+    # by 10 ns the floor has lifted the pad off the I-V
+    assert long.pad > CLAMP_V[5] + 0.2
+
+
+def test_model_clamp_to_vdd2_times_against_vdd2(tmp_path):
+    """Stress to VDD2, VDD2 floating: VDD2_E_dd charges from 0 V with the same time constant as VDD2_E."""
+    readings = protection_readings(tmp_path)
+    idle = readings[("floating_to_vdd2", "idle")]
+    assert idle.vdd2_e_dd == pytest.approx(idle.pad) and idle.clamp_on == 0
+    for instant in PULSE_NS:
+        reading = readings[("floating_to_vdd2", instant)]
+        assert reading.clamp_on == 1
+        assert reading.pad == pytest.approx(max(CLAMP_DD_V[5], reading.vdd2_e_dd + TRIGGER_DD_V), abs=FLOOR_LAG_V)
+    early, late, long = (readings[("floating_to_vdd2", instant)] for instant in PULSE_NS)
+    assert early.pad == pytest.approx(CLAMP_DD_V[5]) and late.pad == pytest.approx(CLAMP_DD_V[5])
+    assert early.vdd2_e_dd == pytest.approx(CLAMP_DD_V[5] * (1 - math.exp(-PULSE_NS["early"] / DETECTOR_TAU_NS)),
+                                            abs=5e-3)
+    assert early.vdd2_e_dd < late.vdd2_e_dd < long.vdd2_e_dd
+    tau_ns = timer_tau_ns(CLAMP_DD_V[5], early.vdd2_e_dd, late.vdd2_e_dd)
+    assert tau_ns == pytest.approx(DETECTOR_TAU_NS, rel=1e-2)
+    to_vss2 = [readings[("floating", instant)].vdd2_e for instant in ("early", "late")]
+    assert tau_ns == pytest.approx(timer_tau_ns(CLAMP_V[5], *to_vss2), rel=1e-2)
+    assert long.pad > CLAMP_DD_V[5] + 0.1
 
 
 def test_clamp_dd_iv_table():
