@@ -1,8 +1,9 @@
 * Pad stress with VDD2 floating, shared by the stress decks
 * The including deck sets the source voltage, vstress, the flat top's length,
-* flat_top, and the run's end, run_stop.
+* flat_top, the run's end, run_stop, and the largest time step, max_step.
 .csparam flat_top={flat_top}
 .csparam run_stop={run_stop}
+.csparam max_step={max_step}
 .include pad_at_rest.spice
 
 * per-pad part and CDAC load
@@ -36,7 +37,7 @@ save v(PAD) v(VDD2) v(xdut.xpad.xmacro.xclamp_gc) v(xreference.gc) i(vreference_
 * Every node starts at 0 V, as on a discharged part. The run ends at
 * run_stop, no earlier than the end of the flat top, after every peak and
 * window measured below.
-tran 2p $&run_stop uic
+tran 2p $&run_stop 0 $&max_step uic
 let window_end = flat_top + 0.3n
 
 * pad and VDD2 peaks, found by the post script

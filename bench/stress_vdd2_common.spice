@@ -1,8 +1,9 @@
 * Pad stress returned to VDD2 with VSS2 floating, shared by the decks of the
-* stress to VDD2. The including deck sets the flat top's length, flat_top, and
-* the run's end, run_stop.
+* stress to VDD2. The including deck sets the flat top's length, flat_top, the
+* run's end, run_stop, and the largest time step, max_step.
 .csparam flat_top={flat_top}
 .csparam run_stop={run_stop}
+.csparam max_step={max_step}
 .include pad_at_rest.spice
 
 * VDD2 is the simulator's ground here, and VSS2 a node of its own.
@@ -33,7 +34,7 @@ save v(PAD) v(VSS2) v(xdut.xpad.xmacro.xclamp_dd_gc) v(xreference.gc) i(vreferen
 
 * Every node starts at 0 V, as on a discharged part. The run ends at
 * run_stop, no earlier than the end of the flat top.
-tran 2p $&run_stop uic
+tran 2p $&run_stop 0 $&max_step uic
 let window_end = flat_top + 0.3n
 
 * pad and VSS2 peaks against VDD2, found by the post script
