@@ -44,47 +44,71 @@ Start-up and control
    capacitor has settled. RST_N low clears both at once.
 
 Protection
-   The detector gives VDD2_E three states, and the clamp fires only in one of
-   them, as the table shows. A fast pad edge outruns the detector's timer, so
-   the clamp fires and holds the pad for more than the 2 ns of a CDM pulse.
+   Each clamp has a VDD2-state detector of its own, and fires only while the
+   pad stands a trigger level above that detector's node. The pad-to-VSS2
+   clamp, Mclamp, takes its trigger from VDD2_E, whose timer capacitor C_E
+   returns to VSS2; the pad-to-VDD2 clamp, Mclamp_dd, takes it from VDD2_E_dd,
+   whose C_E returns to VDD2. Each timer thus runs against its own clamp's
+   return rail. A fast pad edge outruns the timer, so the clamp to the
+   stress's return fires and holds the pad for the 2 ns of a CDM pulse, and in
+   the rows of our own for a flat top held for 10 ns. Each detector gives its
+   node three states:
 
    .. list-table::
       :header-rows: 1
 
       * - VDD2
-        - VDD2_E
-        - Mclamp
+        - VDD2_E, VDD2_E_dd
+        - Its clamp
       * - powered
         - VDD2, through Mp3
         - off; a pulse turns it on only once the pad is a threshold above VDD2
-      * - floating (stress)
+      * - unpowered, under a stress to its clamp's own rail
         - rises slowly through Mp2 into C_E
-        - on while VDD2_E lags the pad, for at least 2 ns
-      * - off (0 V)
+        - on while its node lags the pad; with a flat top of 10 ns the pad
+          stays at 2.30 V at worst
+      * - off (0 V), pad static or ramped slowly
         - follows the pad through Mp2
         - off for slow ramps and static levels
 
-   The pad-to-VDD2 clamp, Mclamp_dd, is the same drawn cell with its drain on
-   the pad, its source on VDD2 and the same VDD2_E. It takes a positive pad
-   stress whose return is VDD2 while VSS2 floats, for which Mclamp offers no
-   path in the models: the n-well-to-substrate junctions that carry such a
-   current in silicon are not part of the MOS models. Each clamp has its own
-   return resistor, in which the benches read its current.
+   The pad-to-VDD2 clamp is the same drawn cell with its drain on the pad and
+   its source on VDD2. It takes a positive pad stress whose return is VDD2
+   while VSS2 floats, for which Mclamp offers no path in the models: the
+   n-well-to-substrate junctions that carry such a current in silicon are not
+   part of the MOS models. Each clamp has its own return resistor, in which
+   the benches read its current. In each case the two detectors do this
+   (figures from the extracted macro at ss_hot unless named):
 
    .. list-table::
       :header-rows: 1
 
-      * - VDD2
-        - Mclamp_dd
-      * - powered
+      * - Case
+        - Mclamp, C_E on VSS2
+        - Mclamp_dd, C_E on VDD2
+      * - stress to VSS2, VDD2 floating on 10 pF
+        - fires; its timer runs against VSS2, the return
+        - fires on the edge and charges VDD2 with about 60 mA during the rise;
+          VDD2_E_dd rides up with VDD2, Mclamp_dd's gate stays about 0.4 V
+          above VDD2, and VDD2 stops at 1.30 V
+      * - stress to VDD2, VSS2 floating on 10 pF
+        - VDD2_E rides up with VSS2, which stops about 0.9 V above VDD2
+        - fires; its timer runs against VDD2, the return
+      * - VDD2 powered
+        - off
         - off; its gate is held at VSS2 and the pad is its lower terminal
-      * - floating (stress to VSS2)
-        - fires with Mclamp and charges VDD2, to 1.60 V at worst
-      * - held at 0 V (stress to VDD2)
-        - fires and holds the pad; VSS2 rises until Mclamp_dd's source
-          junction clamps it about 0.9 V above VDD2
-      * - off, pad static or ramped slowly
+      * - VDD2 at 0 V, pad static or ramped slowly
+        - off
         - off; its off-current adds to Mclamp's
+      * - VDD2 ramping up, pad at 0.6 V
+        - VDD2_E charged through Mp3
+        - VDD2_E_dd follows VDD2 through C_E_dd, so Mp1_dd stays off
+
+   Until this revision both clamps shared one detector with C_E on VSS2. In
+   the stress to VDD2 that node rode up with the floating VSS2 and cut
+   Mclamp_dd's drive, so that with the flat top held for 10 ns the pad rose
+   to 2.27 V at ff_cold where it now stays at 1.48 V; in the stress to VSS2,
+   Mclamp_dd charged VDD2 to 1.60 V at ss_hot (see Stress, and Design
+   failures, One detector for both clamps).
 
 Ports
 -----
@@ -143,13 +167,12 @@ Every figure below was simulated at five corners: tt (1.2 V, 27 C), ss_cold
 Results
 -------
 
-Each figure comes from one run of ``make check`` on 2026-12-24 (revision
-07e3e68, the clean-clone run of ``.ci/run`` pinned to two cores), which runs
-``signoff run signoff/halo.toml`` over the five corners, and is the same run that the
-README's table names. "Extracted macro" means that the per-pad part is the
-drawn macro extracted as one netlist (capacitance only: both clamps, the
-detector, the switch, the hold array and the wiring between them, with their
-couplings), with the stress-path metal as resistors between its pins, the
+Each figure comes from ``signoff run --release`` on every configuration on
+2026-12-24 (revision e700cbb), which runs ``signoff run signoff/halo.toml``
+over the five corners, and is the same run that the README's table names.
+"Extracted macro" means that the per-pad part is the drawn macro extracted as
+one netlist (capacitance only: both clamps, their two detectors, the switch,
+the hold array and the wiring between them, with their couplings), with the stress-path metal as resistors between its pins, the
 phase generator as its extracted block, the control logic as its synthesized
 netlist of standard cells, and estimated wire loads of 10 fF on each phase
 between the phase generator and the macro. The protection rows (stress,
@@ -172,8 +195,8 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
      - Source
    * - SFDR, 0.8 Vpp at 31/64 fs, 64 samples
      - at least 60 dB (66 stretch)
-     - 87.5 dB
-     - 71.2 dB (ss_cold)
+     - 87.0 dB
+     - 71.3 dB (ss_cold)
      - extracted macro
    * - Held gain
      - -1.0 to +0.2 dB
@@ -207,13 +230,13 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
      - extracted macro
    * - Pad capacitance at 10 MHz, clock stopped in track
      - at most 10 pF
-     - 7.18 pF
+     - 7.19 pF
      - 7.80 pF (ss_hot)
      - extracted macro
    * - Pad capacitance at 10 MHz, clock stopped in hold
      -
-     - 1.02 pF
-     - 1.03 pF (ss_hot)
+     - 1.03 pF
+     - 1.04 pF (ss_hot)
      - extracted macro
    * - Sampling instant ahead of PHI1's fall
      - at least 0.15 ns
@@ -222,43 +245,54 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
      - model fit on the extracted macro
    * - Model against transistors, largest held difference
      - at most 3 mV
-     - 0.072 mV
-     - 0.18 mV (ff_hot)
+     - 0.070 mV
+     - 0.19 mV (ff_hot)
      - model against the extracted macro
    * - Model SFDR at 31/64 fs
      -
-     - 85.6 dB
+     - 86.1 dB
      -
      - model
    * - Pad peak at 0.3 A, stress to VSS2
      - at most 3.0 V
-     - 1.88 V
-     - 2.33 V (ss_hot)
+     - 1.87 V
+     - 2.29 V (ss_hot)
      - extracted macro
    * - Pad peak at 0.5 A, stress to VSS2
      - at most 3.3 V (stretch)
-     - 2.53 V
-     - 3.28 V (ss_hot)
+     - 2.50 V
+     - 3.20 V (ss_hot)
      - extracted macro
    * - Pad peak against VDD2 at 0.3 A, stress to VDD2 (our own)
      - at most 3.0 V
-     - 1.95 V
-     - 2.20 V (ss_hot)
+     - 1.69 V
+     - 2.00 V (ss_hot)
+     - extracted macro
+   * - Pad peak at 0.3 A with a 10 ns flat top, stress to VSS2 (our own)
+     - at most 3.0 V
+     - 1.87 V
+     - 2.30 V (ss_hot)
+     - extracted macro
+   * - Pad peak against VDD2 at 0.3 A with a 10 ns flat top, stress to VDD2
+       (our own)
+     - at most 3.0 V
+     - 1.73 V
+     - 2.06 V (ss_hot)
      - extracted macro
    * - VDD2's peak in the 0.3 A stress to VSS2 (our own)
      - at most 3.0 V
-     - 1.24 V
-     - 1.60 V (ss_hot)
+     - 1.00 V
+     - 1.30 V (ss_hot)
      - extracted macro
    * - Clamp timer margin, stress to VSS2 (our own)
-     - at least 0 V (open)
-     - +0.009 V
-     - -0.127 V (ss_hot)
+     - at least 0 V (open, out of reach)
+     - +0.025 V
+     - -0.102 V (ss_hot)
      - extracted macro
    * - Mclamp_dd's timer margin, stress to VDD2 (our own)
-     - at least 0 V (open)
-     - -0.137 V
-     - -0.257 V (ss_hot)
+     - at least 0 V (open, out of reach)
+     - -0.051 V
+     - -0.167 V (ss_hot)
      - extracted macro
    * - Mclamp current at power-up, 1 and 10 us ramps
      - at most 50 uA
@@ -273,17 +307,17 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
    * - Mclamp and Mclamp_dd current on a 1 us pad ramp, VDD2 off
      - at most 50 uA
      - 0.25 uA each
-     - 4.9 uA each (ff_hot)
+     - 5.4 uA each (ff_hot)
      - extracted macro
    * - Pad leakage at 125 C, VDD2 off
      - at most 10 uA
-     - 2.14 uA
-     - 8.53 uA (ff)
+     - 2.15 uA
+     - 8.55 uA (ff)
      - extracted macro
    * - Pad leakage at 125 C, VDD2 on, pad 0 to 1.32 V
      - at most 10 uA
-     - 1.12 uA
-     - 4.60 uA (ff)
+     - 1.13 uA
+     - 4.62 uA (ff)
      - extracted macro
    * - Largest Vgs or Vgd of the switch, phases and hold array
      - at most 1.65 V
@@ -317,8 +351,9 @@ of reach with their records. Every device of the switch stays at or below
 and 2.2) allows, so the open row is against VDD2 and not against the oxide's
 limit. What is left is the phases' own overshoot of 10 to 20 mV.
 
-The two clamp timer margins stay open as well, with four recorded attempts
-(see Stress below).
+The two clamp timer margins stay open as well, out of reach after five
+recorded attempts (see Stress below); the hold rows show the trigger's hold
+in time, and are met at every corner.
 
 The second clamp's drain doubles the clamp's junction capacitance on the pad,
 which shows in the pad's capacitance in hold (0.573 pF with one clamp, 1.07 pF
@@ -327,8 +362,10 @@ to 87.4 dB at tt and from 69.7 to 71.4 dB at ss_cold. The design review
 expected this: the junction capacitance falls as the pad rises, against the
 slope of M_S's Ron. No run separated the two effects. With the macro
 extracted, the pad's wiring is 34 fF in place of the 60 fF estimate, the
-capacitance in hold is 1.02 pF at tt, and the SFDR is 87.5 dB at tt and
-71.2 dB at ss_cold (see Per-pad macro).
+capacitance in hold was 1.02 pF at tt, and the SFDR 87.5 dB at tt and
+71.2 dB at ss_cold (see Per-pad macro). The second detector adds its PAD-side
+devices and a longer pad feed: the capacitance in hold is now 1.03 pF at tt,
+and the SFDR 87.0 dB at tt and 71.3 dB at ss_cold.
 
 Each drawn block also passes a configuration of its own (DRC, LVS,
 extraction and one row on the block alone, at tt and two extremes), in the
@@ -364,11 +401,11 @@ same run:
    * - halo_macro
      - pad peak at 0.3 A, VDD2 floating, with the stress-path resistors (at
        most 3.0 V)
-     - 1.88 V
-     - 2.34 V (ss_hot)
+     - 1.87 V
+     - 2.29 V (ss_hot)
 
 The curves below are drawn by ``make plots`` from the run folders of the run
-named above (revision 07e3e68), so the whole-cell curves show the extracted
+named above (revision e700cbb), so the whole-cell curves show the extracted
 macro and the switch's Ron the extracted blocks, except the model's SFDR,
 which is the model's own sweep (``make model-sweep``) from the fit of that
 run. Each plot names its netlist and run in its footnote.
@@ -393,10 +430,16 @@ the voltage less 0.6 V and each curve a quadratic in x:
 - in hold, held = v_s + pedestal(v_s) + droop(v_s) (t - t_s);
 - under a stress current the pad sits on the static I-V of the clamp to the
   stress's return rail (the pad-to-VSS2 clamp against VSS2, or the pad-to-VDD2
-  clamp against VDD2, which is at 0 V unless powered), but never below VDD2_E
-  plus that clamp's trigger level (the pad voltage at which it carries 10 mA);
-- VDD2_E is VDD2 when it is powered, and otherwise follows the pad through one
-  pole, the detector's timer.
+  clamp against VDD2, which is at 0 V unless powered), but never below that
+  clamp's own detector node plus its trigger level (the pad voltage at which
+  it carries 10 mA);
+- each detector node is its C_E's rail plus the charge on C_E, which follows
+  the pad less that rail through one pole, the detector's timer:
+  VDD2_E = VSS2 + v_CE and VDD2_E_dd = VDD2 + v_CE_dd. A powered VDD2 holds
+  both at VDD2. A floating VDD2 is taken as discharged when a stress returns
+  to it, and otherwise follows the pad, so C_E_dd holds no charge and the
+  pad-to-VDD2 clamp stays off. The model's tests drive a stress to each rail
+  and check that its clamp's floor rises with its own node only.
 
 The model bench (``model`` in signoff/halo.toml) fits it at each corner from
 two benches and then compares it with the transistors on a record of their
@@ -411,17 +454,20 @@ and the pedestal is 1.4 to 2.3 mV. The record is 16 samples at 7/16 fs after eig
 Sixteen samples of that tone fall on sixteen evenly spaced phases of the sine
 and meet its steepest slope within 11 degrees, at a third of the simulated
 time of the 64-sample record, which keeps CI within its budget. On it the
-model follows the transistors within 0.04 to 0.18 mV (ff_hot).
+model follows the transistors within 0.05 to 0.19 mV (ff_hot).
 
-The model's SFDR at 31/64 fs is 85.6 dB at tt, 1.8 dB under the transistors'
-87.5 dB. Its third harmonic comes mostly from the curvature of tau, which the
+The model's SFDR at 31/64 fs is 86.1 dB at tt, 0.9 dB under the transistors'
+87.0 dB. Its third harmonic comes mostly from the curvature of tau, which the
 fit over five levels resolves only to a few fs/V². Starting the levels 300 ns
 earlier, or taking a 0.2 ns step in place of 0.1 ns, each moved the quadratic
 coefficient of tau from 0.016 to 0.012 ns/V² at tt (``signoff sim`` runs on
-the extracted macro), and with both it is 0.009 ns/V² in the run named under
-Results. That took the model's SFDR from 88.3 to 85.6 dB, and that of the
-differential model at 31/64 fs from 94.1 to 99.2 dB, while the largest held
-difference against the transistors moved from 0.066 to 0.072 mV. A spectrum
+the extracted macro), and with both it was 0.009 ns/V² in the clean-clone
+run of revision 07e3e68. That took the model's SFDR from 88.3 to 85.6 dB, and that
+of the differential model at 31/64 fs from 94.1 to 99.2 dB, while the largest
+held difference against the transistors moved from 0.066 to 0.072 mV. With
+the second detector on the pad, in the run named under Results, the
+coefficient is 0.0068 ns/V², the model's SFDR 86.1 dB and the differential
+model's 101.8 dB, and the largest held difference 0.070 mV at tt. A spectrum
 of the model at this level is therefore good to a few dB.
 
 The model is cheap enough to sweep what CI cannot afford. The plot below is
@@ -460,34 +506,46 @@ kit's models have no parasitic npn, and the sg13_lv cards are fitted up to
 1.5 V, so every figure above that is an extrapolation of the cards.
 
 The stress is applied with each rail as the return. In the stress to VSS2,
-VDD2 floats on 10 pF, both clamps fire, and Mclamp_dd charges VDD2 to 1.06 to
-1.60 V, which every device on VDD2 then sees. In the stress to VDD2, VDD2 is
-held at 0 V through 1 ohm, VSS2 is a node of its own on 10 pF, and the gate
-monitor sits from PAD to VDD2. Mclamp then fires into VSS2's capacitance, and
-VSS2 rises to 0.93 to 1.04 V, where Mclamp_dd's source junction clamps it. The
-pad stands 1.85 to 2.20 V above VDD2, and 1.84 to 1.95 V over ten mismatch
+VDD2 floats on 10 pF, and Mclamp_dd fires on the edge and charges VDD2, to
+0.83 to 1.30 V, which every device on VDD2 then sees; VDD2_E_dd rides up with
+VDD2 and Mclamp_dd stops conducting once its gate stands only about 0.4 V
+above VDD2. In the stress to VDD2, VDD2 is held at 0 V through 1 ohm, VSS2 is
+a node of its own on 10 pF, and the gate monitor sits from PAD to VDD2.
+Mclamp then fires into VSS2's capacitance, VDD2_E rides up with VSS2, and VSS2
+stops at 0.90 to 1.00 V, where Mclamp_dd's source junction clamps it. The
+pad stands 1.49 to 2.00 V above VDD2, and 1.48 to 1.69 V over ten mismatch
 samples at tt and at ff_cold.
+
+The hold rows of our own keep the pulse's flat top for 10 ns, five times the
+specification's pulse, so that each clamp's trigger must hold its clamp on
+while the timer runs; ff_cold has the shortest timer, since Mp2 is strongest
+there. The pad stays at 1.64 to 2.30 V in the stress to VSS2 and at 1.48 to
+2.06 V above VDD2 in the stress to VDD2 (ss_hot the highest in both). With
+the one shared detector of the earlier revisions the held stress to VDD2
+reached 2.27 V at ff_cold and 2.32 V at tt, as VSS2 charged and carried the
+shared VDD2_E with it.
 
 .. image:: plots/stress_pad.png
 
 The clamp timer margin compares the lowest gate from 0.2 ns into the pulse to
 the end of its flat top with the gate voltage at which the same corner's
 clamp carries 0.3 A at 2.4 V. With one clamp it was at least 0.138 V. With
-two it is -0.127 V at ss_hot (extracted macro), and the low point falls at the very start of the
-window. Mclamp_dd charges VDD2 during the pulse's rise, so the pad then stands
-about 0.24 V lower (hand runs with the clamp as its schematic), and Mclamp carries 0.25 A at about 1.8 V on its drain.
-From 0.5 ns into the pulse the margin is 0.13 to 0.19 V at every corner,
-so the rise of VDD2_E through Mp3's source junction as VDD2 climbs does not
-cut the timer short, and Mp3 keeps its well on VDD2_E. In the stress
-to VDD2, VDD2_E rides up with VSS2 to about 1.2 V and leaves Mp1_dd about
-0.8 V of drive (hand run, clamp as its schematic), and the margin is -0.087 to -0.257 V, while the pad stays at
-least 0.8 V under its limit. The reference clamp has its bulk at its source,
-whereas Mclamp_dd's bulk sits on VSS2, 0.9 V above its source, so it needs
-less gate than the reference. Four attempts (a wider trigger PMOS, the
-trigger fed from the pad's landing, a wider clamp in narrow fingers, and C_E
-returned to VDD2) are recorded in doc/attempts, as hand runs with the clamp as
-its schematic. Only a 480 um clamp in 2 um fingers met the first margin, and it left 0.15 uA of the leakage row's
-margin.
+two clamps and one detector each it is +0.025 V at tt and -0.102 V at ss_hot,
+and the low point falls at the very start of the window, while Mclamp_dd
+still takes part of the pulse's rise. From 0.5 ns into the pulse the margin
+is 0.14 to 0.20 V at every corner. Mclamp_dd's margin in the stress to VDD2
+is -0.010 to -0.167 V (ss_hot), while the pad stays at least 1.0 V under its
+limit. The reference clamp has its bulk at its source, whereas Mclamp_dd's
+bulk sits on VSS2, 0.9 V above its source, so it needs less gate than the
+reference. Five attempts are recorded in doc/attempts: a wider trigger PMOS,
+the trigger fed from the pad's landing, a wider clamp in narrow fingers, the
+shared C_E returned to VDD2 (hand runs with the clamp as its schematic), and
+one detector per clamp (runs on the extracted macro), which raised the first
+margin by 0.011 to 0.025 V and the second by 0.07 to 0.09 V at every corner.
+Only a 480 um clamp in 2 um fingers met the first margin, and it left
+0.15 uA of the leakage row's margin. Both rows are out of reach: their
+reference is neither clamp's operating point once two clamps share the
+pulse, and the hold rows above show the trigger's hold in time.
 
 Power-up and leakage
 ~~~~~~~~~~~~~~~~~~~~
@@ -504,7 +562,7 @@ off-current.
 Pad leakage flows through the sensor's 200 ohm source and appears as an
 offset. At the 10 uA limit that offset is 2 mV. With VDD2 at 0 V and the pad
 at 1.32 V both clamps see the whole pad voltage at Vgs = 0, so their
-off-currents add. The largest leakage simulated is 8.53 uA (ff at 125 C), an
+off-currents add. The largest leakage simulated is 8.55 uA (ff at 125 C), an
 offset of 1.71 mV.
 
 Layout
@@ -519,7 +577,7 @@ Layout
    * - clamp (placed twice)
      - 53.9 x 18.7 um
      - `clamp <plots/clamp_layout.png>`_
-   * - detector
+   * - detector (placed twice)
      - 21.6 x 15.3 um
      - `detector <plots/detector_layout.png>`_
    * - bootstrapped switch
@@ -534,7 +592,7 @@ Layout
    * - phase buffer (differential version only)
      - 59.9 x 15.9 um
      - `phasebuf <plots/phasebuf_layout.png>`_
-   * - per-pad macro (both clamps, detector, switch, hold array)
+   * - per-pad macro (both clamps, both detectors, switch, hold array)
      - 228.5 x 80 um
      - `halo_macro <plots/halo_macro_layout.png>`_
 
@@ -543,7 +601,9 @@ clamp is one row of 100 fingers of 4 um, which share one gate bus fed by Mp1
 near its middle, inside a VSS2 ring of substrate ties. Both clamps are this
 cell; in the top level the second is placed mirrored beside the first, and
 its metal is taken to be the same. The detector keeps Mp2 and its two well-select PMOS in
-one n-well of their own. The switch, the phase generator and Mb each have
+one n-well of their own. Its timer capacitor's Metal5 plate is a pin of its
+own, RETURN, so that one cell serves both clamps, and its substrate tie, the
+VSS2 pin, sits beside the devices on the pins' edge. The switch, the phase generator and Mb each have
 their devices in a row in guard rings, with their nets in Metal3 tracks above.
 In the switch M_S's PAD strips leave upwards and its HOLD strips downwards, and
 the latch nodes and both phases run beside VSS2 shields. The hold array is a
@@ -570,14 +630,18 @@ Per-pad macro
 ~~~~~~~~~~~~~
 
 halo_macro is the per-pad part drawn as one cell, to be placed beside a bond
-pad: both clamps, the detector, the bootstrapped switch and the hold array,
-228.5 x 80 um (18280 um2). layout/halo_macro.tcl reads the four blocks from
-their own scripts' output and places them, the second clamp mirrored upside
-down above the first and the hold array mirrored sideways, then paints the
-straps between them, each a straight segment or an L. The bond pad lands at
-the left edge between the two clamps. The detector sits just right of the
-clamps, so VDD2_E is one Metal3 column of 26 um between the two clamps'
-trigger inputs, and the switch and the array follow to the right. HOLD and
+pad: both clamps, their two detectors, the bootstrapped switch and the hold
+array, 228.5 x 80 um (18280 um2). layout/halo_macro.tcl reads the four blocks
+from their own scripts' output and places them, the second clamp and the
+second detector mirrored upside down above the first ones and the hold array
+mirrored sideways, then paints the straps between them, each a straight
+segment or an L. The bond pad lands at the left edge between the two clamps.
+The detectors sit just right of the clamps, the clamp's at y 32 to 48 and the
+clamp_dd's at y 49 to 64, so each VDD2_E is a Metal3 column of 8 to 9 um from
+its clamp's trigger input to its own detector, and the switch and the array
+follow to the right. The clamp's detector returns its timer capacitor to the
+VSS2 rail below it, the clamp_dd's to the VDD2 rail above it, each by a
+Metal5 strap, and both substrate ties join the VSS2 spine beside the clamps. HOLD and
 BOT leave at the right edge, away from the pad, with BOT in the lower corner
 away from PAD and the phases, and the phases
 enter at the bottom edge between the switch and the array, so that two
@@ -627,8 +691,9 @@ sheets of 54.6 x 20 um from the landing over the drain buses, with TopVia2 on
 each bus, and TopMetal1 fills from each source bus to its rail. A hand run of
 the kit's DRC deck over the straps and the macro was clean (see Design
 failures, A strap sheet wider than the TopMetal2 slit rule). The macro's top
-cell also labels VDD2_E and both clamps' gates (vdd2_e, xclamp_gc and
-xclamp_dd_gc, in Metal3), which the stress, power-up and pad-ramp decks probe.
+cell also labels both detectors' outputs and both clamps' gates (vdd2_e,
+vdd2_e_dd, xclamp_gc and xclamp_dd_gc, in Metal3), which the stress,
+power-up and pad-ramp decks probe.
 
 The resistors take the Process Specification's maximum sheet resistance of
 each metal, with the metal's temperature coefficient of 3.5e-3 /K, and the
@@ -672,9 +737,9 @@ under Results:
      - ss_hot
      - ff_cold
    * - Pad peak at 0.3 A, VDD2 floating (at most 3.0 V)
-     - 1.88 V
-     - 2.34 V
-     - 1.64 V
+     - 1.87 V
+     - 2.29 V
+     - 1.63 V
    * - BOT's share of a HOLD step, switch open (at least 0.99)
      - 0.9942
      - 0.9947
@@ -722,7 +787,7 @@ Differential version
 
 halo_diff samples a differential input for a SAR with a differential
 comparator. It holds two copies of the per-pad part, halo_pad (both clamps,
-the detector, the bootstrapped switch, the hold array and the stress-path
+their two detectors, the bootstrapped switch, the hold array and the stress-path
 resistors), one for each pad. One halo_ctrl and the drawn phase generator
 serve both sides, so the two sampling instants differ only by the spread of
 the drivers, switches and arrays. The phase generator is the single-ended

@@ -13,8 +13,10 @@ it was drawn, and found 23 to 27. The plan after the macro (sign-off on two
 cores, one detector per clamp and the whole cell drawn) was read by one more
 reviewer before any of it was built, and found 28 to 33.
 
-All five analog blocks are now drawn, and the per-pad part (both clamps, the
-detector, the switch and the hold array) is drawn as one macro. Every run of
+All five analog blocks are now drawn, and the per-pad part (both clamps,
+their two detectors, the switch and the hold array) is drawn as one macro.
+Each clamp's trigger has a detector of its own, timed against that clamp's
+return rail. Every run of
 the whole cell simulates the macro and the phase generator as extracted
 netlists (capacitance only), with the control logic as its synthesized
 netlist of standard cells and estimated wire loads on the phases. The matched
@@ -490,7 +492,12 @@ Findings
      - The patch is regenerated with the redrawn detector; both detectors are
        one cell, so both wells go in fault.
      - the faults check of halo.toml
-     - planned for the detector per clamp
+     - The patch was regenerated from the redrawn detector script in the same
+       change and applies; with both wells in fault the stress row fails at
+       four corners of five, 2.55 to 6.84 V, in the release run of e700cbb.
+       The second detector brought a planted fault of its own, the two
+       detectors swapped between the clamps, which fails the stress row at
+       every corner (3.53 to 4.12 V)
    * - 32
      - A flow GDS behind a phony target reruns OpenROAD on every build and
        layout fault.
@@ -633,6 +640,97 @@ The stress, leakage, pad-ramp and power-up rows are now met on extracted
 netlists alone, since their decks no longer hold the standard cells. The pad
 peaks at 0.3 and 0.5 A, the leakage and the pad ramp gave the earlier figures
 within 1 mV and 0.1 nA.
+
+The results of finding 31 and of the detector per clamp come from
+``signoff run --release`` on every configuration on 2026-12-24, on revision
+e700cbb, on this 8-core machine with halo's runs on six cores; the runs that
+name ``signoff sim`` are single benches at one corner on the same revision,
+and those of the shared detector were made the same way on revision 4b5faac.
+Every row, corner, mismatch sample and fault of the run before still ran, and
+two rows of our own (the held stresses) and one planted fault (the detectors
+swapped) were added. The figures that moved, against the clean-clone run of
+07e3e68:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+     - Why
+   * - Pad peak at 0.3 A, stress to VSS2
+     - 1.88 V (tt), 2.33 V (ss_hot)
+     - 1.87 V (tt), 2.29 V (ss_hot)
+     - Mclamp's VDD2_E carries one trigger inverter's gate in place of two,
+       which couple the pad's edge onto it, and VDD2 climbs less and charges
+       it less through Mp3's source junction: at ss_hot it stands at 0.18 V in
+       place of 0.31 V 0.2 ns into the pulse and at 0.59 V in place of 0.87 V
+       at the flat top's end, so Mp1 keeps more drive
+   * - Pad peak at 0.5 A, stress to VSS2
+     - 2.53 V (tt), 3.28 V (ss_hot)
+     - 2.50 V (tt), 3.20 V (ss_hot)
+     - as above
+   * - Pad against VDD2, stress to VDD2
+     - 1.95 V (tt), 2.20 V (ss_hot)
+     - 1.69 V (tt), 2.00 V (ss_hot)
+     - Mclamp_dd's timer runs against VDD2, so the rising VSS2 no longer
+       carries its trigger's node
+   * - VDD2's peak in the stress to VSS2
+     - 1.24 V (tt), 1.60 V (ss_hot)
+     - 1.00 V (tt), 1.30 V (ss_hot)
+     - VDD2_E_dd rides up with VDD2, and Mclamp_dd stops once its gate stands
+       about 0.4 V above VDD2
+   * - Clamp timer margins, stress to VSS2 / to VDD2
+     - +0.009 / -0.137 V (tt), -0.127 / -0.257 V (ss_hot)
+     - +0.025 / -0.051 V (tt), -0.102 / -0.167 V (ss_hot)
+     - as the two rows above; out of reach after this fifth attempt
+       (doc/attempts/timer_margin_5.rst, every corner)
+   * - Mclamp and Mclamp_dd current on a 1 us pad ramp, ff_hot
+     - 4.90 uA each
+     - 5.39 and 5.40 uA
+     - with one trigger inverter's gate on each detector node, the node
+       follows the ramp's start less closely (7.5 mV in place of 12 mV at
+       0.1 us, ``signoff sim`` at ff_hot), so GC peaks at 48 mV in place of
+       43 mV
+   * - Pad leakage at 125 C, VDD2 off / on, ff
+     - 8.53 / 4.60 uA
+     - 8.55 / 4.62 uA
+     - the second detector's devices on PAD; no run separated them
+   * - Pad capacitance at 10 MHz, track / hold, tt
+     - 7.18 / 1.02 pF
+     - 7.19 / 1.03 pF
+     - the second detector's devices on PAD and the longer pad feed
+   * - SFDR at 31/64 fs
+     - 87.5 dB (tt), 71.2 dB (ss_cold)
+     - 87.0 dB (tt), 71.3 dB (ss_cold)
+     - as above; the pad's junction capacitance moves the distortion, and
+       no run separated the parts
+   * - Model against transistors, largest held difference
+     - 0.072 mV (tt), 0.18 mV (ff_hot)
+     - 0.070 mV (tt), 0.19 mV (ff_hot)
+     - the model's fit on the changed pad
+   * - Model SFDR at 31/64 fs, tt (single-ended, differential)
+     - 85.6 dB, 99.2 dB
+     - 86.1 dB, 101.8 dB
+     - tau's quadratic coefficient fitted at 0.0068 in place of 0.009 ns/V²,
+       which five levels resolve only to a few fs/V²
+   * - Macro's own pad peak at 0.3 A
+     - 1.88 V (tt), 2.34 V (ss_hot)
+     - 1.87 V (tt), 2.29 V (ss_hot)
+     - as the stress row
+   * - Mclamp's peak at power-up, ff_hot
+     - 2.325 uA
+     - 2.318 uA
+     - the macro with its second detector; no run separated the cause
+
+The held-stress rows are new: the pad stays at 1.64 to 2.30 V in the stress
+to VSS2 and at 1.48 to 2.06 V against VDD2 in the stress to VDD2, ss_hot the
+highest in both; with the shared detector the second reached 2.27 V at
+ff_cold and 2.32 V at tt (``signoff sim`` on revision 4b5faac with the new
+decks). Their decks let the solver's step grow to 20 ps on the flat top, which
+moved the pad peak by under 0.3 mV against 2 ps at ss_hot and ff_cold, and
+each run takes a few seconds. The detector's own row (0.39 V at tt, 0.44 V at
+ff_cold) and every other block row are unchanged.
 
 Crossings
 ---------

@@ -427,3 +427,48 @@ cell. Both clamps' gates and VDD2_E are now labelled in the macro's top cell
 (xclamp_gc, xclamp_dd_gc, vdd2_e), and the decks probe
 xdut.xpad.xmacro.xclamp_gc and its like, which the whole-cell runs always
 take from the extracted macro.
+
+One detector for both clamps
+----------------------------
+Both clamps' triggers shared one detector node, VDD2_E, whose timer capacitor
+C_E returned to VSS2. In the stress to VDD2, VSS2 floats up about 0.9 V and
+carries VDD2_E with it, so Mp1_dd kept less drive: with the flat top held for
+10 ns the pad climbed to 2.27 V at ff_cold as VSS2 charged (1.85 V for the
+2 ns pulse). In the stress to VSS2, Mclamp_dd charged the floating VDD2
+through the whole pulse, to 1.60 V at ss_hot. The fourth timer attempt had
+moved that one C_E to VDD2, which only moved the fault to the other stress.
+Each clamp now has a detector of its own, with C_E returned to the clamp's
+own return rail: the timer then runs against the held rail, and the floating
+rail carries the other detector with it and keeps the other clamp off. VDD2's
+peak in the stress to VSS2 fell to 1.30 V at ss_hot and the held stress to
+VDD2 stays at 1.49 V at ff_cold (runs of ``signoff sim`` on the extracted
+macro, doc/attempts/timer_margin_5.rst). Both timer rows in volts stay open,
+out of reach: their reference clamp carries the whole 0.3 A at 2.4 V with its
+bulk at its source, which with two clamps is neither clamp's operating point.
+
+A TopMetal1 sliver on the second detector's pad feed
+----------------------------------------------------
+The pad feed's TopMetal1 column was extended from the first detector to the
+second, 2 um wide from x 56.9. The via stack to the second detector's PAD pin
+has a TopMetal1 landing 1.46 um wide centred at x 57.6, which stands 0.03 um
+left of the column; at the column's end, where no other TopMetal1 surrounds
+it, that step left a notch under the 1.64 um width of TM1.a in the kit's DRC
+deck. The column now starts at x 56.8, over the whole landing, and the macro
+is clean.
+
+Planted faults for the second detector that no row caught
+---------------------------------------------------------
+The first slip planted for the second detector was the one a copied line
+gives: its C_E returned to VSS2 like the first's, which is the shared timer
+again with one more detector. It took the pad in the held stress to VDD2 to
+2.28 V at ff_cold (schematic macro; 1.48 V for the design as drawn, extracted),
+under the 3.0 V row. The rows that the protection decks judge were run only
+at that corner with it; the timer rows, which are out of reach, move too. The second, the lower-plate strap to VDD2 left out, so that C_E
+floats on its plate's own capacitance, took that pad to 2.60 V at ff_cold
+(extracted macro), still under the row, and the macro's LVS passed with the
+open net in the schematic. Neither is kept as a planted fault, since neither
+fails a row that passes without it. The planted fault is the two detectors
+swapped between the clamps (tests/faults/detector_swap.patch): Mclamp is then
+timed against VDD2, which Mclamp_dd charges in the stress to VSS2, and the pad
+reaches 3.79 V at tt against the stress row's 3.0 V. The designs were not
+changed to make either of the first two visible.

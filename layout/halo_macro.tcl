@@ -1,11 +1,11 @@
-# Per-pad macro: both clamps, the detector, the switch and the hold array
+# Per-pad macro: both clamps, their two detectors, the switch and the hold array
 #
 # Floorplan, in um from the lower-left corner (228.5 x 80):
 #
 #   y 72-80  VDD2 rail (TopMetal1 over the clamps, Metal1 across)
-#   y 51-70  clamp_dd, mirrored upside down      | detector_dd, mirrored upside down (y 49-64)
-#   y 35-45  PAD landing at x 0, feed to the right | detector (y 32-48) | bootswitch | holdarray, mirrored
-#   y 10-29  clamp                               |                    |            |
+#   y 51-70  clamp_dd, mirrored upside down        | detector_dd, mirrored     | bootswitch | holdarray,
+#   y 35-45  PAD landing at x 0, feed to the right |   upside down (y 49-64)   | (x 85-160) | mirrored
+#   y 10-29  clamp                                 | detector (y 32-48)        |            | (x 168-227)
 #   y  0-8   VSS2 rail (TopMetal1 under the clamps, Metal1 across)
 #
 # The bond pad lands at the left edge. HOLD and BOT leave at the right edge,

@@ -7,7 +7,8 @@ another power domain. The clamp is an NMOS driven by an inverter that is
 supplied from the pad, and a detector of the VDD2 state lets a fast pad edge
 fire it while slow ramps and a powered supply leave it off. A matched copy of
 the clamp returns the pad to VDD2, for a stress whose return is VDD2 while
-VSS2 floats. Every device is
+VSS2 floats, and each clamp has a detector of its own whose timer runs
+against that clamp's return rail. Every device is
 sg13_lv, and the cell runs from VDD2 (1.08 to 1.32 V, -40 to 125 C). A
 differential version, halo_diff, puts two copies of the per-pad part on one
 phase generator and one control block, for a SAR with a differential
@@ -17,10 +18,11 @@ comparator.
                200 ohm (bench)
   sensor ──/\/\──┬────────────── PAD ───────────────────────────┐
                  │                                               │
-        ┌────────┴─────────┐   VDD2_E   ┌───────────────┐        │
-        │ clamp, clamp_dd  │◄───────────│ detector      │◄─ VDD2 │
-        │ Mclamp, Mp1/Mn1  │            │ Mp2, Mp3, C_E │        │
-        │ (supplied by PAD)│            └───────────────┘        │
+        ┌────────┴─────────┐   VDD2_E   ┌───────────────────┐    │
+        │ clamp    to VSS2 │◄───────────│ detector, C_E→VSS2│    │
+        │ clamp_dd to VDD2 │◄───────────│ detector, C_E→VDD2│◄ VDD2
+        │ Mclamp, Mp1/Mn1  │  VDD2_E_dd │ each Mp2, Mp3, C_E│    │
+        │ (supplied by PAD)│            └───────────────────┘    │
         └───┬──────────┬───┘                                     ▼
           VSS2       VDD2                ┌────────────────────────────┐
                                          │ bootswitch   M_S, C_B,     │
@@ -33,9 +35,8 @@ comparator.
 
 ## Results
 
-The figures come from one run of `make check` (2026-12-24), the clean-clone
-run of `.ci/run` on revision 07e3e68 pinned to two cores, which runs `signoff
-run` on every configuration in signoff/ over the five corners (tt 1.2 V 27 C;
+The figures come from one `signoff run --release` on every configuration in
+signoff/ (2026-12-24, revision e700cbb), over the five corners (tt 1.2 V 27 C;
 ss 1.08 V at -40 and 125 C; ff 1.32 V at -40 and 125 C). Every whole-cell row simulates
 the per-pad part as the drawn macro extracted as one netlist (capacitance
 only, with the couplings between its blocks), the phase generator as its
@@ -54,25 +55,26 @@ plots and what was not simulated.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 87.5 dB | 71.2 dB (ss_cold) |
+| SFDR, 0.8 Vpp at 31/64 fs, 64 samples | at least 60 dB (66 stretch) | 87.0 dB | 71.3 dB (ss_cold) |
 | Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.016 dB (ss_hot) to -0.009 dB (ff_cold) |
 | VDD2 current at 10 MS/s | at most 100 uA | 12.4 uA | |
 | Start-up, samples after reset | at most 8 | 3 | 3 |
-| Pad peak, 0.3 A stress to VSS2 | at most 3.0 V | 1.88 V | 2.33 V (ss_hot) |
-| Pad peak, 0.5 A stress to VSS2 | at most 3.3 V (stretch) | 2.53 V | 3.28 V (ss_hot) |
-| Pad peak against VDD2, 0.3 A stress to VDD2 (our own) | at most 3.0 V | 1.95 V | 2.20 V (ss_hot) |
-| VDD2's peak in the 0.3 A stress to VSS2 (our own) | at most 3.0 V | 1.24 V | 1.60 V (ss_hot) |
+| Pad peak, 0.3 A stress to VSS2 | at most 3.0 V | 1.87 V | 2.29 V (ss_hot) |
+| Pad peak, 0.5 A stress to VSS2 | at most 3.3 V (stretch) | 2.50 V | 3.20 V (ss_hot) |
+| Pad peak against VDD2, 0.3 A stress to VDD2 (our own) | at most 3.0 V | 1.69 V | 2.00 V (ss_hot) |
+| Pad peak, 0.3 A with a 10 ns flat top, to VSS2 / to VDD2 (our own) | at most 3.0 V | 1.87 / 1.73 V | 2.30 / 2.06 V (ss_hot) |
+| VDD2's peak in the 0.3 A stress to VSS2 (our own) | at most 3.0 V | 1.00 V | 1.30 V (ss_hot) |
 | Peak clamp current at power-up, Mclamp / Mclamp_dd | at most 50 uA | 0.02 / 0.59 uA | 2.3 / 2.3 uA (ff_hot) |
 | Pad leakage at 125 C, VDD2 off / on | at most 10 uA | 2.1 / 1.1 uA | 8.5 / 4.6 uA (ff) |
-| Pad capacitance at 10 MHz, track / hold | at most 10 pF in track | 7.18 / 1.02 pF | 7.80 / 1.03 pF (ss_hot) |
-| Model against transistors, largest held difference | at most 3 mV | 0.072 mV | 0.18 mV (ff_hot) |
+| Pad capacitance at 10 MHz, track / hold | at most 10 pF in track | 7.19 / 1.03 pF | 7.80 / 1.04 pF (ss_hot) |
+| Model against transistors, largest held difference | at most 3 mV | 0.070 mV | 0.19 mV (ff_hot) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
 | Routed logic, setup / hold slack, slow and fast, 5% derate | at least 0 ns | | 9.48 / 0.128 ns |
 | Routed logic, detailed-route violations | 0 | | 0 |
 | Lowest BOT in hold | at least -50 mV | -28.7 mV | -34.1 mV (ss_hot) |
 | Largest gate voltage of any switch, phase or hold device | at most 1.65 V | 1.30 V | 1.44 V (ff_hot) |
 | Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open, out of reach) | 1.018 | 1.0225 (ss_cold) |
-| Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open) | +0.009 / -0.137 V | -0.127 / -0.257 V (ss_hot) |
+| Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open, out of reach) | +0.025 / -0.051 V | -0.102 / -0.167 V (ss_hot) |
 
 The model figure compares the fitted real-number model with the extracted
 macro on 16 samples at 7/16 fs at each corner. The pad capacitance is read
@@ -91,7 +93,7 @@ run:
 | phasegen | 92.4 x 15.9 um | early and overlap gaps with the switch and array as loads (at least 0.15 ns) | 0.23 / 0.53 ns (ff_cold) |
 | holdarray | 58.2 x 71.5 um | fraction of a HOLD step that BOT follows (at least 0.99) | 0.9942 (ss, 125 C, bcs capacitors) |
 | phasebuf (halo_diff) | 59.9 x 15.9 um | skew between the P and N drivers (at most 10 ps) | 0 ps |
-| halo_macro (per-pad part) | 228.5 x 80 um | pad peak at 0.3 A, VDD2 floating, with the stress-path resistors (at most 3.0 V) | 2.34 V (ss_hot) |
+| halo_macro (per-pad part) | 228.5 x 80 um | pad peak at 0.3 A, VDD2 floating, with the stress-path resistors (at most 3.0 V) | 2.29 V (ss_hot) |
 | | | BOT's share of a HOLD step, switch open (at least 0.99) | 0.9936 (ff_cold) |
 | | | PAD's coupling to HOLD in hold (at most 75 fF, our own) | 8.43 fF (tt) |
 
@@ -111,8 +113,10 @@ eight discarded:
 | Early / overlap gap at the buffer's outputs | at least 0.15 ns | 0.38 / 0.83 ns | 0.25 / 0.53 ns (ff_cold) |
 | Differential SFDR, ten mismatch samples at ss_cold (`make diff-mismatch`) | at least 80 dB | | 91.65 dB (sample 5 of 10, run on 2026-12-24) |
 
-Six planted faults are caught: Mp2's well on VDD2_E, drawn in the detector's
-schematic and its layout script (stress row), a clamp strap one strip short
+Seven planted faults are caught: Mp2's well on VDD2_E, drawn in the detector's
+schematic and its layout script, so in both detectors (stress row), the two
+detectors swapped between the clamps in the macro's schematic and its layout
+script (stress row), a clamp strap one strip short
 (the clamp's LVS), Mclamp_dd's return on VSS2 in place of VDD2 (stress to
 VDD2), Mb driven by PHI1 in place of PHI1E on the per-pad level above the
 macro (the fitted sampling instant), VALID one sample early (logic bench),
@@ -137,9 +141,14 @@ measured here. Before these changes the same sign-off took 1 h 48 min 48 s and
 208 CPU-minutes pinned to two cores, and 37 min 6 s and 241 CPU-minutes on 8.
 
 The open items, with their reasons, are in `signoff/pending`: the bootstrap
-row, out of reach after four recorded attempts, and the two clamp timer margins,
-which the second clamp took below zero at the start of the pulse (four
-recorded attempts in doc/attempts). The release runs are
+row, out of reach after four recorded attempts, and the two clamp timer
+margins in volts, out of reach after five (doc/attempts): their reference is
+a clamp that carries the whole 0.3 A at 2.4 V with its bulk at its source,
+which with two clamps is neither clamp's operating point. The clamps' hold is
+shown in time by the stress rows with a 10 ns flat top, met at every corner.
+A release run of signoff/halo.toml therefore ends in `SIGNOFF OPEN` with
+these three out-of-reach rows as its only open items, and not in
+`SIGNOFF PASS`. The release runs are
 recorded in `doc/design_review.rst` (Release). The review of the plan and its
 results, with the runs at the crossings of the corners, are in
 `doc/design_review.rst`, and the design failures met on the way in
@@ -147,8 +156,8 @@ results, with the runs at the crossings of the corners, are in
 
 ## Per-pad macro and differential version
 
-The clamps, the detector, the switch, the hold array and the stress-path
-resistors form the per-pad part, halo_pad, which both versions instantiate.
+The clamps, their two detectors, the switch, the hold array and the
+stress-path resistors form the per-pad part, halo_pad, which both versions instantiate.
 Its devices are drawn as one macro, halo_macro (228.5 x 80 um), to be placed
 beside a bond pad, and the resistors stand for the stress path's metal
 between the macro's pins, which the chip joins with the integrator's straps
@@ -156,14 +165,14 @@ between the macro's pins, which the chip joins with the integrator's straps
 
 ```
         VDD2 ═══════════════════════ top edge, Metal1 (TopMetal1 over the clamps)
-        ┌──────────────┬──────────┬─────────────┬─────────────────┐
-        │ clamp_dd     │          │             │                 │
-        │ (mirrored)   │          │             │                 │
-  PAD ──┤ landing,     │ detector │ bootswitch  │ holdarray       ├── HOLD (Metal5)
-        │ TopMetal2    │          │ M_S, C_B    │ C_H, C_CM, Mb   │
-        │ clamp        │          │             │                 ├── BOT (Metal3)
-        └──────────────┴──────────┴─────────────┴─┬──┬──┬─────────┘
-        VSS2 ═══════════════ bottom edge         PHI1 PHI1B PHI1E (Metal2)
+        ┌──────────────┬─────────────┬─────────────┬─────────────────┐
+        │ clamp_dd     │ detector_dd │             │                 │
+        │ (mirrored)   │ (mirrored)  │             │                 │
+  PAD ──┤ landing,     │             │ bootswitch  │ holdarray       ├── HOLD (Metal5)
+        │ TopMetal2    │ detector    │ M_S, C_B    │ C_H, C_CM, Mb   │
+        │ clamp        │             │             │                 ├── BOT (Metal3)
+        └──────────────┴─────────────┴─────────────┴─┬──┬──┬─────────┘
+        VSS2 ═══════════════ bottom edge            PHI1 PHI1B PHI1E (Metal2)
 ```
 
 In halo_diff the phase buffer drives each side's phases through a matched
@@ -171,7 +180,7 @@ driver:
 
 ```
             ┌─────────────── halo_pad, P side ────────────────┐
-  PAD_P ───►│ clamp, clamp_dd, detector, bootswitch,          │───► HOLD_P, BOT_P
+  PAD_P ───►│ clamp, clamp_dd, two detectors, bootswitch,     │───► HOLD_P, BOT_P
             │ holdarray, stress-path resistors                │
             └─────────────────────────────────────▲───────────┘
                                                   │ PHI1_P, PHI1B_P, PHI1E_P
