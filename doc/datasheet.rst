@@ -832,7 +832,7 @@ The differential bench drives 0.8 Vpp on each pad in antiphase around 0.6 V
 (1.6 Vpp differential), each through 200 ohm, with a 2 pF CDAC on each side,
 and records 32 coherent samples at 15/32 fs after eight discarded ones. Each
 figure below comes from ``signoff run signoff/halo_diff.toml`` in the run of
-``make check`` named under Results (revision 07e3e68), with each side's
+release run named under Results (revision e700cbb), with each side's
 per-pad part as the extracted macro, the phase generator and the phase
 buffer extracted, and the logic as its netlist of standard cells. The phase
 gaps are read at the buffer's outputs over the whole record, at both sides.
@@ -850,25 +850,25 @@ gaps are read at the buffer's outputs over the whole record, at both sides.
      - ff_hot
    * - Differential SFDR
      - at least 80 dB (90 stretch)
-     - 100.3 dB
-     - 96.3 dB
-     - 90.8 dB
-     - 100.5 dB
-     - 97.2 dB
+     - 100.8 dB
+     - 92.8 dB
+     - 91.0 dB
+     - 103.5 dB
+     - 100.7 dB
    * - HD2 of the difference
      -
-     - -115.7 dBc
-     - -101.2 dBc
-     - -106.4 dBc
-     - -112.4 dBc
-     - -118.0 dBc
+     - -116.1 dBc
+     - -106.5 dBc
+     - -104.9 dBc
+     - -108.8 dBc
+     - -121.8 dBc
    * - HD2 of one side
      -
-     - -87.3 dBc
-     - -71.2 dBc
-     - -74.6 dBc
-     - -90.8 dBc
-     - -83.4 dBc
+     - -87.2 dBc
+     - -71.4 dBc
+     - -74.5 dBc
+     - -90.3 dBc
+     - -83.3 dBc
    * - Held gain
      - -1.0 to +0.2 dB
      - -0.011 dB
@@ -904,8 +904,11 @@ estimated wiring (release run of revision 37268bc), the differential SFDR
 moved from 95.5 to 90.8 dB at ss_hot and from 92.7 to 96.3 dB at ss_cold,
 both through the third harmonic, while each side's HD2 stayed within 0.2 dB.
 The pad's wiring fell from the 60 fF estimate to 34 fF and HOLD's rose from
-the 20 fF estimate to 68 fF extracted; no run separated the two effects. The
-ss_hot figure stays 0.8 dB over the stretch row's 90 dB.
+the 20 fF estimate to 68 fF extracted; no run separated the two effects. With
+the second detector on each pad (revision e700cbb) the SFDR moved again
+through the third harmonic, to 91.0 dB at ss_hot and 92.8 dB at ss_cold
+(100.3 to 100.8 dB at tt), while each side's HD2 stayed within 0.2 dB. The
+ss_hot figure stays 1.0 dB over the stretch row's 90 dB.
 Note that the two sides of these runs are the same netlist, so the HD2 left
 in the difference is the simulator's, not the design's. The spread between
 real sides is shown by the mismatch run below.
@@ -917,7 +920,9 @@ the differential bench at ss_cold under ten fixed-seed mismatch samples
 outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-24 on
 revision fbb75a3, whose differential bench differs from that of the run named
 under Results only in ending 70 ns later, with each
-side's per-pad part as the extracted macro, and every sample met 80 dB. Each
+side's per-pad part as the extracted macro of that revision, which had one
+detector for both clamps, and every sample met 80 dB. It was not rerun with
+the second detector. Each
 side's own HD2 stays at -71.1 to -71.4 dBc, while the difference keeps it
 100.8 dB or more below the fundamental, so the third harmonic stays the
 largest spur.
@@ -978,6 +983,13 @@ bench or a hand case showed it short.
      - GC (about 1.1 pF) needs 10 to 16 mA to rise within 200 ps at ss_hot.
        The W/L of 40 came from a clamp where the npn carries the current,
        and these models have none.
+   * - Detector
+     - one for both clamps, C_E on VSS2
+     - one for each clamp, C_E on that clamp's return rail
+     - In the stress to VDD2 the floating VSS2 carried the shared VDD2_E up and
+       cut Mclamp_dd's drive (2.27 V at ff_cold with a 10 ns flat top, 1.48 V
+       now); in the stress to VSS2 Mclamp_dd charged the floating VDD2 to
+       1.60 V at ss_hot (1.30 V now).
    * - Rgc (gate hold-down)
      - none
      - 1 kohm rppd
@@ -987,7 +999,7 @@ bench or a hand case showed it short.
      - about 400 um
      - 400 um in 4 um fingers
      - The width is kept for the 0.5 A stretch row (3.28 V at ss_hot against
-       3.3 V). With the second clamp, the two off-currents in 8 um fingers
+       3.3 V with one detector for both clamps, 3.20 V with one each). With the second clamp, the two off-currents in 8 um fingers
        gave 10.6 uA of leakage at ff_hot (hand run, clamp as its
        schematic). The kit's model leaks less per um in
        narrow fingers (9.7 nA/um in 4 um fingers against 12.3 in 8 um, from

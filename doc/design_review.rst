@@ -877,8 +877,9 @@ clamp redrawn in 4 um fingers.
 Release
 -------
 
-``signoff run --release`` was run once on each configuration on 2026-12-23,
-on revision 37268bc, which adds the differential version. Its last lines
+``signoff run --release`` was run once on each configuration on 2026-12-24,
+on revision e700cbb, which adds one detector per clamp and the held-stress
+rows (the later commits change comments and documents only). Its last lines
 were:
 
 .. list-table::
@@ -887,11 +888,14 @@ were:
    * - Configuration
      - Last line
    * - signoff/halo.toml
-     - SIGNOFF FAIL halo (not signed off): 2 passed; failed: spec; not
+     - SIGNOFF OPEN halo (not signed off): 2 passed; open: spec; not
        applicable: logic, liberty, arcs, reference, rebuilt, goals
    * - signoff/halo_diff.toml
      - SIGNOFF PASS halo_diff: 2 passed; not applicable: logic, liberty, arcs,
        reference, rebuilt, goals, faults
+   * - signoff/halo_macro.toml
+     - SIGNOFF PASS halo_macro: 5 passed; not applicable: lef, rebuilt, goals,
+       faults
    * - signoff/clamp.toml
      - SIGNOFF PASS clamp: 6 passed; not applicable: lef, rebuilt, goals
    * - signoff/detector.toml
@@ -905,11 +909,23 @@ were:
    * - signoff/phasebuf.toml
      - SIGNOFF PASS phasebuf: 6 passed; not applicable: lef, rebuilt, goals
 
-In signoff/halo.toml 38 of the 41 rows were met and all four planted faults
-were caught. The three rows that failed are the ones open in signoff/pending:
-bootstrap_stress (out of reach after four recorded attempts, 1.0225 x VDD2
-at ss_cold), clamp_timer and clamp_dd_timer. A release bar allows no open
-row, so the single-ended cell is not released. Every row of
-signoff/halo_diff.toml was met at every corner, and the phase buffer's fault
-was caught in its own configuration. The differential version holds the same
-per-pad part, so it carries the same open rows and is not released either.
+In signoff/halo.toml 40 of the 43 rows were met and all five planted faults
+were caught. The three rows that were not met are the ones open in
+signoff/pending, each marked out of reach with its recorded attempts:
+bootstrap_stress (four attempts, 1.0225 x VDD2 at ss_cold), clamp_timer and
+clamp_dd_timer (five attempts, -0.102 and -0.167 V at ss_hot). A release
+lets an out-of-reach row stand, so the run ends in SIGNOFF OPEN with these
+three as its only open items, where the release of 37268bc ended in SIGNOFF
+FAIL with the two timer rows open and not out of reach. signoff gives
+SIGNOFF PASS only when every check passes, so the single-ended cell cannot
+reach it while these rows stay unmet; a scratch copy of the detector's
+configuration with one failing out-of-reach row gave SIGNOFF OPEN at a
+release with the row on the pending list and SIGNOFF FAIL without it. Every
+row of the other eight configurations was met at every corner, and the
+clamp's and the phase buffer's faults were caught in their own
+configurations.
+
+The release before, on 2026-12-23 on revision 37268bc (which added the
+differential version), ended in SIGNOFF FAIL for signoff/halo.toml with
+clamp_timer and clamp_dd_timer open, and in SIGNOFF PASS for the other seven
+configurations of that revision.

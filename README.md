@@ -76,6 +76,16 @@ plots and what was not simulated.
 | Largest gate voltage in the bootstrap, against VDD2 | at most 1.0 (open, out of reach) | 1.018 | 1.0225 (ss_cold) |
 | Clamp timer margin, stress to VSS2 / to VDD2 (our own) | at least 0 V (open, out of reach) | +0.025 / -0.051 V | -0.102 / -0.167 V (ss_hot) |
 
+Against the run before, with one detector for both clamps (revision 07e3e68),
+the detector per clamp moved these figures: the pad at 0.3 A from 2.33 to
+2.29 V and at 0.5 A from 3.28 to 3.20 V (ss_hot), the pad against VDD2 in
+the stress to VDD2 from 2.20 to 2.00 V, VDD2's peak in the stress to VSS2 from
+1.60 to 1.30 V, the timer margins from -0.127 / -0.257 to -0.102 / -0.167 V,
+the pad-ramp current from 4.9 to 5.4 uA (ff_hot), the leakage from 8.53 to
+8.55 uA, Mclamp's power-up peak from 2.325 to 2.318 uA (ff_hot), the pad
+capacitance in hold from 1.02 to 1.03 pF and the SFDR from 87.5 to 87.0 dB
+(tt); the reasons are in `doc/design_review.rst` (Runs).
+
 The model figure compares the fitted real-number model with the extracted
 macro on 16 samples at 7/16 fs at each corner. The pad capacitance is read
 with a 10 MHz tone and the clock stopped in each phase, and in track it holds
@@ -106,12 +116,12 @@ eight discarded:
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| Differential SFDR | at least 80 dB (90 stretch) | 100.3 dB | 90.8 dB (ss_hot) |
-| HD2 of the difference / of one side | | -115.7 / -87.3 dBc | -101.2 / -71.2 dBc (ss_cold) |
+| Differential SFDR | at least 80 dB (90 stretch) | 100.8 dB | 91.0 dB (ss_hot) |
+| HD2 of the difference / of one side | | -116.1 / -87.2 dBc | -104.9 (ss_hot) / -71.4 dBc (ss_cold) |
 | Held gain | -1.0 to +0.2 dB | -0.011 dB | -0.015 dB (ss_hot) |
 | VDD2 current of the pair | at most 100 uA at tt | 23.1 uA | |
 | Early / overlap gap at the buffer's outputs | at least 0.15 ns | 0.38 / 0.83 ns | 0.25 / 0.53 ns (ff_cold) |
-| Differential SFDR, ten mismatch samples at ss_cold (`make diff-mismatch`) | at least 80 dB | | 91.65 dB (sample 5 of 10, run on 2026-12-24) |
+| Differential SFDR, ten mismatch samples at ss_cold (`make diff-mismatch`) | at least 80 dB | | 91.65 dB (sample 5 of 10, run on 2026-12-24 on revision fbb75a3, before the second detector; not rerun) |
 
 Seven planted faults are caught: Mp2's well on VDD2_E, drawn in the detector's
 schematic and its layout script, so in both detectors (stress row), the two
@@ -232,4 +242,4 @@ under ten mismatch samples at ss_cold. The last two are not part of sign-off.
 | bench/ | ngspice decks, the logic's testbenches, and their measurement and fit scripts |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the open items |
 | tests/ | tests of the measurement scripts, and the planted faults |
-| doc/ | datasheet, design review, design failures, the records of the bootstrap row's attempts, the model's sweep and the plots |
+| doc/ | datasheet, design review, design failures, the records of the attempts at the out-of-reach rows, the model's sweep and the plots |
