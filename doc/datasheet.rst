@@ -101,9 +101,11 @@ Protection
         - off; its off-current adds to Mclamp's
       * - VDD2 ramping up, pad at 0.6 V
         - VDD2_E charged through Mp3
-        - VDD2_E_dd follows VDD2 through C_E_dd, so Mp1_dd stays off
+        - VDD2_E_dd follows VDD2 through C_E_dd, so Mp1_dd has no more than
+          the pad's 0.6 V of drive at the ramp's start; Mclamp_dd carries
+          0.59 uA at tt and 2.3 uA at ff_hot, its off-current
 
-   Until this revision both clamps shared one detector with C_E on VSS2. In
+   Before revision cfd3a3c both clamps shared one detector with C_E on VSS2. In
    the stress to VDD2 that node rode up with the floating VSS2 and cut
    Mclamp_dd's drive, so that with the flat top held for 10 ns the pad rose
    to 2.27 V at ff_cold where it now stays at 1.48 V; in the stress to VSS2,

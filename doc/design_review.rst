@@ -483,7 +483,10 @@ Findings
        07e3e68), and 86 min 26 s and 163.8 on revision 1c12847, within the
        90 minutes and over the aim of 80; 8 cores not measured here. Every row,
        corner, mismatch sample and fault still runs; the figures that moved
-       are listed under Runs
+       are listed under Runs. The landing of 1c12847 passed its CI in 1641 s.
+       With one detector per clamp (7e6e51f) the same pinned run passed in
+       98 min 41 s and 187.3 CPU-minutes, over the 90 minutes: open in
+       signoff/pending as ci_budget (see Runs)
    * - 31
      - Giving C_E's lower plate its own pin moves the lines that the
        detector-well patch carries as context, so the fault would error in
@@ -731,6 +734,25 @@ decks). Their decks let the solver's step grow to 20 ps on the flat top, which
 moved the pad peak by under 0.3 mV against 2 ps at ss_hot and ff_cold, and
 each run takes a few seconds. The detector's own row (0.39 V at tt, 0.44 V at
 ff_cold) and every other block row are unchanged.
+
+The clean-clone run of ``.ci/run`` on revision 7e6e51f (the release's code
+with the documents of this step) on 2026-12-24, with an empty HOME and pinned
+to two cores, passed in 98 min 41 s (5921 s) and 187.3 CPU-minutes (185.9
+user, 1.4 sys), with the release's figures and 172 tests passing, over the 90
+minutes allowed. halo's rows took 3690 s (2800 and 3208 s before), its five
+planted faults 465 s (four took 363 s), and the differential record 1695 s
+(1762 and 1582 s). The 64-sample record took 46.3 core-minutes at five
+corners, against 35.4 in the run of 07e3e68. This step adds the two held
+stresses (0.8 core-minutes) and the swapped-detector fault (about 1.5). To
+tell the design's cost from the machine's, the 64-sample record at tt was run
+by ``signoff sim`` on this revision and on 4b5faac (one shared detector)
+side by side on two cores right after: 540.6 s and 542.8 s. The second
+detector therefore costs no time that a run can see, and the machine ran
+about a quarter slower than on the earlier runs (the switch bench at tt,
+which holds no macro, took 32 s against about 26 s). A first clean-clone run
+of 8a62bbf, made while the release runs and the model sweep shared the
+machine, was stopped after halo's faults at 66 minutes. The CI budget is
+open in signoff/pending (ci_budget).
 
 Crossings
 ---------

@@ -439,9 +439,10 @@ through the whole pulse, to 1.60 V at ss_hot. The fourth timer attempt had
 moved that one C_E to VDD2, which only moved the fault to the other stress.
 Each clamp now has a detector of its own, with C_E returned to the clamp's
 own return rail: the timer then runs against the held rail, and the floating
-rail carries the other detector with it and keeps the other clamp off. VDD2's
+rail carries the other detector with it, so the other clamp stops conducting
+once that rail has risen (within about 0.5 ns at ss_hot). VDD2's
 peak in the stress to VSS2 fell to 1.30 V at ss_hot and the held stress to
-VDD2 stays at 1.49 V at ff_cold (runs of ``signoff sim`` on the extracted
+VDD2 stays at 1.48 V at ff_cold (runs of ``signoff sim`` on the extracted
 macro, doc/attempts/timer_margin_5.rst). Both timer rows in volts stay open,
 out of reach: their reference clamp carries the whole 0.3 A at 2.4 V with its
 bulk at its source, which with two clamps is neither clamp's operating point.
@@ -472,3 +473,21 @@ swapped between the clamps (tests/faults/detector_swap.patch): Mclamp is then
 timed against VDD2, which Mclamp_dd charges in the stress to VSS2, and the pad
 reaches 3.79 V at tt against the stress row's 3.0 V. The designs were not
 changed to make either of the first two visible.
+
+Sign-off over two cores' 90 minutes again
+-----------------------------------------
+The clean-clone run of ``.ci/run`` pinned to two cores took 98 min 41 s and
+187.3 CPU-minutes on revision 7e6e51f, against 83 min 0 s and 86 min 26 s on
+the two revisions before. The detector per clamp added two held-stress rows
+(about 50 s a run with a 2 ps step over 10 ns; with the step allowed to grow
+to 20 ps on the flat top about 5 s, 0.8 core-minutes for the ten runs, the
+pad peak moving by under 0.3 mV) and one planted fault (about 1.5 core-minutes). The rest is the
+machine: run side by side just after, the 64-sample record at tt took 540.6 s
+on this revision and 542.8 s with the shared detector of 4b5faac, while it
+averaged about 425 s a corner in the run of 07e3e68. A first clean-clone run,
+made while other sign-off runs shared the machine, was stopped at 66 minutes.
+A 20 ps step on the 2 ns stress decks would save about 3 minutes on two
+cores, but moved the pad against VDD2 by 3.6 mV at ss_hot and the timer
+margins by up to 5 mV, so it was not taken. The CI budget stays open
+(ci_budget in signoff/pending); the whole-cell records must win back about
+10 minutes on two cores at this machine's slower speed.
