@@ -77,7 +77,10 @@ Protection
    n-well-to-substrate junctions that carry such a current in silicon are not
    part of the MOS models. Each clamp has its own return resistor, in which
    the benches read its current. In each case the two detectors do this
-   (figures from the extracted macro at ss_hot unless named):
+   (figures from the extracted macro at ss_hot unless named, in the release
+   run named under Results; the currents and the gate's height above VDD2
+   from a ``signoff sim`` run of the stress deck on the same revision that
+   also saved them):
 
    .. list-table::
       :header-rows: 1
@@ -109,8 +112,9 @@ Protection
    the stress to VDD2 that node rode up with the floating VSS2 and cut
    Mclamp_dd's drive, so that with the flat top held for 10 ns the pad rose
    to 2.27 V at ff_cold where it now stays at 1.48 V; in the stress to VSS2,
-   Mclamp_dd charged VDD2 to 1.60 V at ss_hot (see Stress, and Design
-   failures, One detector for both clamps).
+   Mclamp_dd charged VDD2 to 1.60 V at ss_hot (extracted macro: ``signoff
+   sim`` runs of the held decks on revision 4b5faac, and the release run of
+   e700cbb; see Stress, and Design failures, One detector for both clamps).
 
 Ports
 -----
@@ -524,8 +528,9 @@ while the timer runs; ff_cold has the shortest timer, since Mp2 is strongest
 there. The pad stays at 1.64 to 2.30 V in the stress to VSS2 and at 1.48 to
 2.06 V above VDD2 in the stress to VDD2 (ss_hot the highest in both). With
 the one shared detector of the earlier revisions the held stress to VDD2
-reached 2.27 V at ff_cold and 2.32 V at tt, as VSS2 charged and carried the
-shared VDD2_E with it.
+reached 2.27 V at ff_cold and 2.32 V at tt (``signoff sim`` of the held deck
+on revision 4b5faac, extracted macro), as VSS2 charged and carried the shared
+VDD2_E with it.
 
 .. image:: plots/stress_pad.png
 
@@ -991,7 +996,8 @@ bench or a hand case showed it short.
      - In the stress to VDD2 the floating VSS2 carried the shared VDD2_E up and
        cut Mclamp_dd's drive (2.27 V at ff_cold with a 10 ns flat top, 1.48 V
        now); in the stress to VSS2 Mclamp_dd charged the floating VDD2 to
-       1.60 V at ss_hot (1.30 V now).
+       1.60 V at ss_hot (1.30 V now). Extracted macro, ``signoff sim`` on
+       4b5faac against the release run of e700cbb.
    * - Rgc (gate hold-down)
      - none
      - 1 kohm rppd
