@@ -31,7 +31,9 @@ Rreset reset_source RST_N 1k
 .control
 set num_threads=1
 save v(clk) v(hold) v(bot) v(xdut.sample_en)
-tran 0.2n 2.63u uic
+* The step is left to the solver, up to 1 ns: at tt the 16 held samples came
+* within 9 uV of those of a 0.1 ns step, and those of a 0.2 ns step within 13 uV.
+tran 0.2n 2.63u 0 1n uic
 
 * vectors for the post script
 let clk = v(clk)
