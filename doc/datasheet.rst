@@ -174,7 +174,7 @@ Results
 -------
 
 Each figure comes from ``signoff run --release`` on every configuration on
-2026-12-24 (revision e700cbb), which runs ``signoff run signoff/halo.toml``
+2026-12-24 (revision 9c85d04), which runs ``signoff run signoff/halo.toml``
 over the five corners, and is the same run that the README's table names.
 "Extracted macro" means that the per-pad part is the drawn macro extracted as
 one netlist (capacitance only: both clamps, their two detectors, the switch,
@@ -201,8 +201,8 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
      - Source
    * - SFDR, 0.8 Vpp at 31/64 fs, 64 samples
      - at least 60 dB (66 stretch)
-     - 87.0 dB
-     - 71.3 dB (ss_cold)
+     - 87.1 dB
+     - 71.1 dB (ss_cold)
      - extracted macro
    * - Held gain
      - -1.0 to +0.2 dB
@@ -251,8 +251,8 @@ six sampling periods, and in track it holds the sampling array and the CDAC.
      - model fit on the extracted macro
    * - Model against transistors, largest held difference
      - at most 3 mV
-     - 0.070 mV
-     - 0.19 mV (ff_hot)
+     - 0.065 mV
+     - 0.18 mV (ff_hot)
      - model against the extracted macro
    * - Model SFDR at 31/64 fs
      -
@@ -371,7 +371,10 @@ extracted, the pad's wiring is 34 fF in place of the 60 fF estimate, the
 capacitance in hold was 1.02 pF at tt, and the SFDR 87.5 dB at tt and
 71.2 dB at ss_cold (see Per-pad macro). The second detector adds its PAD-side
 devices and a longer pad feed: the capacitance in hold is now 1.03 pF at tt,
-and the SFDR 87.0 dB at tt and 71.3 dB at ss_cold.
+and the SFDR 87.0 dB at tt and 71.3 dB at ss_cold. With the records' step
+allowed to grow to 1 ns (revision 9c85d04) it is 87.1 dB at tt and 71.1 dB
+at ss_cold, a move of the integration and not of the circuit (see Design
+failures, The records' step once more).
 
 Each drawn block also passes a configuration of its own (DRC, LVS,
 extraction and one row on the block alone, at tt and two extremes), in the
@@ -411,7 +414,7 @@ same run:
      - 2.29 V (ss_hot)
 
 The curves below are drawn by ``make plots`` from the run folders of the run
-named above (revision e700cbb), so the whole-cell curves show the extracted
+named above (revision 9c85d04), so the whole-cell curves show the extracted
 macro and the switch's Ron the extracted blocks, except the model's SFDR,
 which is the model's own sweep (``make model-sweep``) from the fit of that
 run. Each plot names its netlist and run in its footnote.
@@ -460,10 +463,10 @@ and the pedestal is 1.4 to 2.3 mV. The record is 16 samples at 7/16 fs after eig
 Sixteen samples of that tone fall on sixteen evenly spaced phases of the sine
 and meet its steepest slope within 11 degrees, at a third of the simulated
 time of the 64-sample record, which keeps CI within its budget. On it the
-model follows the transistors within 0.05 to 0.19 mV (ff_hot).
+model follows the transistors within 0.04 to 0.18 mV (ff_hot).
 
-The model's SFDR at 31/64 fs is 86.1 dB at tt, 0.9 dB under the transistors'
-87.0 dB. Its third harmonic comes mostly from the curvature of tau, which the
+The model's SFDR at 31/64 fs is 86.1 dB at tt, 1.0 dB under the transistors'
+87.1 dB. Its third harmonic comes mostly from the curvature of tau, which the
 fit over five levels resolves only to a few fs/V². Starting the levels 300 ns
 earlier, or taking a 0.2 ns step in place of 0.1 ns, each moved the quadratic
 coefficient of tau from 0.016 to 0.012 ns/V² at tt (``signoff sim`` runs on
@@ -473,7 +476,8 @@ of the differential model at 31/64 fs from 94.1 to 99.2 dB, while the largest
 held difference against the transistors moved from 0.066 to 0.072 mV. With
 the second detector on the pad, in the run named under Results, the
 coefficient is 0.0068 ns/V², the model's SFDR 86.1 dB and the differential
-model's 101.8 dB, and the largest held difference 0.070 mV at tt. A spectrum
+model's 101.8 dB, and the largest held difference 0.070 mV at tt (0.065 mV
+with the record's 1 ns step, on the same fit). A spectrum
 of the model at this level is therefore good to a few dB.
 
 The model is cheap enough to sweep what CI cannot afford. The plot below is
@@ -839,7 +843,7 @@ The differential bench drives 0.8 Vpp on each pad in antiphase around 0.6 V
 (1.6 Vpp differential), each through 200 ohm, with a 2 pF CDAC on each side,
 and records 32 coherent samples at 15/32 fs after eight discarded ones. Each
 figure below comes from ``signoff run signoff/halo_diff.toml`` in the run of
-release run named under Results (revision e700cbb), with each side's
+release run named under Results (revision 9c85d04), with each side's
 per-pad part as the extracted macro, the phase generator and the phase
 buffer extracted, and the logic as its netlist of standard cells. The phase
 gaps are read at the buffer's outputs over the whole record, at both sides.
@@ -857,25 +861,25 @@ gaps are read at the buffer's outputs over the whole record, at both sides.
      - ff_hot
    * - Differential SFDR
      - at least 80 dB (90 stretch)
-     - 100.8 dB
-     - 92.8 dB
-     - 91.0 dB
-     - 103.5 dB
-     - 100.7 dB
+     - 98.9 dB
+     - 94.4 dB
+     - 94.5 dB
+     - 102.0 dB
+     - 101.0 dB
    * - HD2 of the difference
      -
-     - -116.1 dBc
-     - -106.5 dBc
-     - -104.9 dBc
-     - -108.8 dBc
-     - -121.8 dBc
+     - -115.9 dBc
+     - -120.2 dBc
+     - -109.7 dBc
+     - -118.4 dBc
+     - -120.8 dBc
    * - HD2 of one side
      -
-     - -87.2 dBc
+     - -87.0 dBc
      - -71.4 dBc
-     - -74.5 dBc
-     - -90.3 dBc
-     - -83.3 dBc
+     - -74.4 dBc
+     - -91.3 dBc
+     - -83.5 dBc
    * - Held gain
      - -1.0 to +0.2 dB
      - -0.011 dB
@@ -885,11 +889,11 @@ gaps are read at the buffer's outputs over the whole record, at both sides.
      - -0.014 dB
    * - VDD2 current of the pair
      - at most 100 uA at tt
-     - 23.1 uA
-     - 20.7 uA
-     - 21.1 uA
-     - 25.4 uA
-     - 27.9 uA
+     - 23.0 uA
+     - 20.6 uA
+     - 21.0 uA
+     - 25.3 uA
+     - 27.8 uA
    * - Early gap, smallest of both sides
      - at least 0.15 ns
      - 0.38 ns
@@ -914,8 +918,13 @@ The pad's wiring fell from the 60 fF estimate to 34 fF and HOLD's rose from
 the 20 fF estimate to 68 fF extracted; no run separated the two effects. With
 the second detector on each pad (revision e700cbb) the SFDR moved again
 through the third harmonic, to 91.0 dB at ss_hot and 92.8 dB at ss_cold
-(100.3 to 100.8 dB at tt), while each side's HD2 stayed within 0.2 dB. The
-ss_hot figure stays 1.0 dB over the stretch row's 90 dB.
+(100.3 to 100.8 dB at tt), while each side's HD2 stayed within 0.2 dB. With
+the record's step allowed to grow to 1 ns (revision 9c85d04) it moved by
+-1.9 to +3.6 dB, to 98.9 dB at tt and 94.4 dB at ss_cold, again through the
+third harmonic alone. At -91 to -104 dBc that harmonic is 5 to 23 uV on the
+0.8 V differential amplitude, the size of the simulator's own scatter between
+steps (see Design failures, The records' step once more), so these figures
+hold to a few dB.
 Note that the two sides of these runs are the same netlist, so the HD2 left
 in the difference is the simulator's, not the design's. The spread between
 real sides is shown by the mismatch run below.
@@ -926,7 +935,7 @@ The spread between the sides is shown by ``make diff-mismatch``, which runs
 the differential bench at ss_cold under ten fixed-seed mismatch samples
 outside sign-off (bench/diff_mismatch.toml). It was run on 2026-12-24 on
 revision fbb75a3, whose differential bench differs from that of the run named
-under Results only in ending 70 ns later, with each
+under Results only in ending 70 ns later and in its 0.2 ns step, with each
 side's per-pad part as the extracted macro of that revision, which had one
 detector for both clamps, and every sample met 80 dB. It was not rerun with
 the second detector. Each

@@ -100,7 +100,8 @@ Findings
      - model_agreement row
      - The fitted sampling instant lies 0.28 ns after CLK's fall at tt,
        0.42 ns at ss_cold, 0.41 ns at ss_hot, 0.20 ns at ff_cold and 0.21 ns
-       at ff_hot. The model follows the transistors within 0.04 to 0.19 mV.
+       at ff_hot. The model follows the transistors within 0.04 to 0.18 mV
+       (release run of 9c85d04).
    * - 7
      - The SFDR shares added to 0.30 mV against a total of 0.2 mV.
      - minor
@@ -195,7 +196,8 @@ Findings
        which fall on sixteen evenly spaced phases of the sine, at a third of
        the simulated time of the 64-sample record (finding 17).
      - model_agreement row
-     - largest held difference 0.067 mV at tt and 0.19 mV at ss_hot
+     - largest held difference 0.065 mV at tt and 0.18 mV at ff_hot (release
+       run of 9c85d04)
    * - R5
      - A bootstrap that never starts holds a wrong constant, which counts as
        settled at once.
@@ -238,7 +240,7 @@ Findings
      - model_agreement row
      - tau at 0.6 V is 1.58 ns (ff_cold) to 2.12 ns (ss_hot), from 20 mV
        steps inside track at five levels on the cell with its CDAC. The model
-       follows the transistors within 0.04 to 0.19 mV at every corner.
+       follows the transistors within 0.04 to 0.18 mV at every corner.
    * - 16
      - Without device probes, the clamp's VSS2 return current also carries
        the hold-down resistor's current, up to 80 uA on a pad ramp, so
@@ -473,8 +475,9 @@ Findings
      - serious
      - Rows about the per-pad part run on it alone with the phase generator at
        rest; the track-and-hold bench starts its levels in the first track
-       phase and takes a 0.2 ns step; the start-up record takes a step of up
-       to 1 ns; records end once read; ``make check`` runs no more simulations
+       phase and takes a 0.2 ns step; the start-up record and, since
+       9c85d04, the three whole-cell records take a step of up to 1 ns;
+       records end once read; ``make check`` runs no more simulations
        than cores
        and fills halo's fault phase with the other configurations. Both
        figures are measured on a clean clone before each landing.
@@ -754,6 +757,40 @@ of 8a62bbf, made while the release runs and the model sweep shared the
 machine, was stopped after halo's faults at 66 minutes. The CI budget is
 open in signoff/pending (ci_budget).
 
+The three whole-cell records (the 64-sample record, the model's 16-sample
+record and the differential record) then took a step of up to 1 ns in place
+of 0.2 ns (revision 9c85d04). At tt their held samples came as close to
+those of a 0.1 ns step as those of the 0.2 ns step had (hand runs of the
+decks of the clean-clone run of 7e6e51f, each alone on one core; the figures
+are in doc/failures.rst, The records' step once more), and each took 29 to
+42% less CPU time. The release run of 9c85d04 moved these figures against
+that of e700cbb, and no other figure of either configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - e700cbb, 0.2 ns step
+     - 9c85d04, up to 1 ns
+   * - SFDR at 31/64 fs
+     - 87.03 dB (tt), 71.28 dB (ss_cold)
+     - 87.15 dB (tt), 71.11 dB (ss_cold)
+   * - VDD2 current at 10 MS/s, tt
+     - 12.42 uA
+     - 12.36 uA
+   * - Model against transistors, largest held difference
+     - 0.070 mV (tt), 0.19 mV (ff_hot)
+     - 0.065 mV (tt), 0.18 mV (ff_hot)
+   * - Differential SFDR
+     - 100.8 dB (tt), 92.8 (ss_cold), 91.0 dB (ss_hot)
+     - 98.9 dB (tt), 94.4 (ss_cold), 94.5 dB (ss_hot)
+   * - Held gain, single-ended and differential
+     - -0.0114 / -0.0107 dB (tt)
+     - -0.0115 / -0.0107 dB (tt)
+
+The model's fit comes from the track-and-hold and protection benches, which
+did not change, so the model's own SFDR and sweep are the same.
+
 Crossings
 ---------
 
@@ -899,10 +936,11 @@ clamp redrawn in 4 um fingers.
 Release
 -------
 
-``signoff run --release`` was run once on each configuration on 2026-12-24,
-on revision e700cbb, which adds one detector per clamp and the held-stress
-rows (the later commits change comments and documents only). Its last lines
-were:
+``signoff run --release`` was run on each configuration on 2026-12-24, on
+revision e700cbb, which adds one detector per clamp and the held-stress
+rows, and again on revision 9c85d04, which lets the three whole-cell records
+take a step of up to 1 ns (see Runs). Both gave the same last lines, and the
+later commits change documents only:
 
 .. list-table::
    :header-rows: 1
@@ -935,7 +973,8 @@ In signoff/halo.toml 40 of the 43 rows were met and all five planted faults
 were caught. The three rows that were not met are the ones open in
 signoff/pending, each marked out of reach with its recorded attempts:
 bootstrap_stress (four attempts, 1.0225 x VDD2 at ss_cold), clamp_timer and
-clamp_dd_timer (five attempts, -0.102 and -0.167 V at ss_hot). A release
+clamp_dd_timer (five attempts, -0.102 and -0.167 V at ss_hot), with the same
+figures in both runs. A release
 lets an out-of-reach row stand, so the run ends in SIGNOFF OPEN with these
 three as its only open items, where the release of 37268bc ended in SIGNOFF
 FAIL with the two timer rows open and not out of reach. signoff gives

@@ -351,7 +351,8 @@ cores). A 0.5 ns step took 12.1 CPU-minutes for the two corners against
 15.0, 19% less, and moved the SFDR from 87.46 to 87.12 dB at tt and from 71.17 to
 71.19 dB at ss_cold, and the VDD2 current from 12.42 to 12.39 uA. A figure
 that moves with the step is a figure of the integration as much as of the
-circuit, so the record keeps its 0.2 ns step.
+circuit, so the record kept its 0.2 ns step until a 0.1 ns step was run
+beside it (see The records' step once more).
 
 The power-up record waits 10 us with the pad at 0.6 V before VDD2 ramps. A
 wait of 3 us (hand run at ff_hot, both ramps) gave the same Mclamp peaks but
@@ -491,3 +492,48 @@ cores, but moved the pad against VDD2 by 3.6 mV at ss_hot and the timer
 margins by up to 5 mV, so it was not taken. The CI budget stays open
 (ci_budget in signoff/pending); the whole-cell records must win back about
 10 minutes on two cores at this machine's slower speed.
+
+The records' step once more
+---------------------------
+The three whole-cell records (the 64-sample record, the model's record and
+the differential record) took about two thirds of the CPU time of halo and
+halo_diff, and kept a 0.2 ns step because a 0.5 ns step had moved the SFDR.
+What that step was worth had not been measured against a finer one. Each
+record was run at tt with a 0.1 ns step, with 0.2 ns and with the step left
+to the solver up to 1 ns, by hand on the decks that the clean-clone run of
+7e6e51f had written, each alone on one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Step
+     - CPU time
+     - Held samples against the 0.1 ns step
+     - SFDR
+   * - 64 samples
+     - 0.1 / 0.2 / 1 ns
+     - 747 / 537 / 362 s
+     - 13.7 uV (0.2 ns), 12.7 uV (1 ns)
+     - 86.75 / 87.03 / 87.15 dB
+   * - model, 16 samples
+     - 0.1 / 0.2 / 1 ns
+     - 260 / 187 / 132 s
+     - 13.3 uV (0.2 ns), 9.2 uV (1 ns)
+     -
+   * - differential, 32 samples
+     - 0.1 / 0.2 / 1 ns
+     - 826 / 630 / 367 s
+     - 24.0 uV (0.2 ns), 20.3 uV (1 ns)
+     - 103.6 / 100.8 / 98.9 dB
+
+The 0.2 ns step is no closer to the finer step than the 1 ns step is. The
+single-ended SFDR scatters by about 0.4 dB either way, since its largest spur
+(about 18 uV) is the size of the integration's own error, and a 0.5 ns step
+gave 87.39 dB. The differential SFDR is set by a third harmonic of 5 to
+9 uV at tt, and it falls as the step grows (99.9 dB at 0.5 ns), so a coarser
+step reads that row low. The KLU solver in place of the default one, with the
+0.2 ns step, took 544 s on the 64-sample record and 585 s on the differential
+one, gave 86.41 dB and 100.8 dB, and left the held samples 13.4 and 24.0 uV
+from the 0.1 ns step, so it was not taken. The records now take a step of up
+to 1 ns, and their moved figures are in the design review (Runs).
