@@ -488,8 +488,9 @@ Findings
        corner, mismatch sample and fault still runs; the figures that moved
        are listed under Runs. The landing of 1c12847 passed its CI in 1641 s.
        With one detector per clamp (7e6e51f) the same pinned run passed in
-       98 min 41 s and 187.3 CPU-minutes, over the 90 minutes: open in
-       signoff/pending as ci_budget (see Runs)
+       98 min 41 s and 187.3 CPU-minutes, over the 90 minutes. With the
+       records' 1 ns step it passed in 80 min 16 s and 152.3 CPU-minutes
+       (revision a579e10, see Runs)
    * - 31
      - Giving C_E's lower plate its own pin moves the lines that the
        detector-well patch carries as context, so the fault would error in
@@ -754,8 +755,8 @@ detector therefore costs no time that a run can see, and the machine ran
 about a quarter slower than on the earlier runs (the switch bench at tt,
 which holds no macro, took 32 s against about 26 s). A first clean-clone run
 of 8a62bbf, made while the release runs and the model sweep shared the
-machine, was stopped after halo's faults at 66 minutes. The CI budget is
-open in signoff/pending (ci_budget).
+machine, was stopped after halo's faults at 66 minutes. The CI budget stood
+open in signoff/pending (ci_budget) until the records' step below.
 
 The three whole-cell records (the 64-sample record, the model's 16-sample
 record and the differential record) then took a step of up to 1 ns in place
@@ -790,6 +791,15 @@ that of e700cbb, and no other figure of either configuration:
 
 The model's fit comes from the track-and-hold and protection benches, which
 did not change, so the model's own SFDR and sweep are the same.
+
+The clean-clone run of ``.ci/run`` on revision a579e10 (9c85d04 with its
+documents) on 2026-12-24, with an empty HOME and pinned to two cores, passed
+in 80 min 16 s (4816 s) and 152.3 CPU-minutes (151.0 user, 1.3 sys), with the
+release's figures and 172 tests passing, within the 90 minutes. halo's rows
+took 2993 s (3690 s on 7e6e51f), its five planted faults 453 s, and the
+differential record 1305 s (1695 s). Summed over their run folders, the
+64-sample record took 31.7 core-minutes (46.3), the model bench 19.1 (24.1)
+and the differential record 37.1 (48.0).
 
 Crossings
 ---------

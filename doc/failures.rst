@@ -489,9 +489,9 @@ averaged about 425 s a corner in the run of 07e3e68. A first clean-clone run,
 made while other sign-off runs shared the machine, was stopped at 66 minutes.
 A 20 ps step on the 2 ns stress decks would save about 3 minutes on two
 cores, but moved the pad against VDD2 by 3.6 mV at ss_hot and the timer
-margins by up to 5 mV, so it was not taken. The CI budget stays open
-(ci_budget in signoff/pending); the whole-cell records must win back about
-10 minutes on two cores at this machine's slower speed.
+margins by up to 5 mV, so it was not taken. The CI budget stood open
+(ci_budget in signoff/pending) until the whole-cell records won back the
+time, below.
 
 The records' step once more
 ---------------------------
@@ -536,4 +536,6 @@ step reads that row low. The KLU solver in place of the default one, with the
 0.2 ns step, took 544 s on the 64-sample record and 585 s on the differential
 one, gave 86.41 dB and 100.8 dB, and left the held samples 13.4 and 24.0 uV
 from the 0.1 ns step, so it was not taken. The records now take a step of up
-to 1 ns, and their moved figures are in the design review (Runs).
+to 1 ns, and their moved figures are in the design review (Runs). With it
+the clean-clone run pinned to two cores passed in 80 min 16 s and 152.3
+CPU-minutes (revision a579e10).

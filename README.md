@@ -142,19 +142,15 @@ and the phase buffer's N-side PHI1E driver fed from PHI1 (the buffer's
 skew).
 
 CI runs both versions and the macro's own configuration. `.ci/run` in a clean
-clone of revision 7e6e51f with an empty HOME, pinned to two cores with
-`taskset -c 0,1`, passed in 98 min 41 s (5921 s) and 187.3 CPU-minutes (185.9
-user, 1.4 sys), with 172 tests passing and the same figures as the release
-runs: halo took 3690 s for its rows and 465 s for its planted faults, and the
-differential record 1695 s. That is over the 90 minutes allowed, so the CI
-budget stands open in `signoff/pending` (ci_budget). The same machine ran
-revision 07e3e68 in 83 min 0 s and 156.2 CPU-minutes, and 1c12847 in
-86 min 26 s and 163.8; this revision adds two held-stress rows and one
-planted fault, about 2.3 core-minutes, and the rest of the rise is the
-machine's speed on the day: the 64-sample record at tt took 540.6 s on this
-revision and 542.8 s on the shared detector's, run side by side just after
-(see `doc/design_review.rst`, Runs). The
-landing of 1c12847 passed its CI in 1641 s on the CI's own machine.
+clone of revision a579e10 with an empty HOME, pinned to two cores with
+`taskset -c 0,1`, passed in 80 min 16 s (4816 s) and 152.3 CPU-minutes (151.0
+user, 1.3 sys), with 172 tests passing and the same figures as the release
+runs: halo took 2993 s for its rows and 453 s for its planted faults, and the
+differential record 1305 s. The records' 1 ns step took the 64-sample record
+from 46.3 to 31.7 core-minutes, the model bench from 24.1 to 19.1 and the
+differential record from 48.0 to 37.1, against the run of 7e6e51f (98 min
+41 s and 187.3 CPU-minutes on the same machine, over the 90 minutes allowed).
+The landing of 1c12847 passed its CI in 1641 s on the CI's own machine.
 `make check` never runs more simulations than cores: halo first on every
 core, the blocks on the other cores while halo reruns its faults, and the
 differential record after it, or beside the faults where five cores are left
@@ -168,7 +164,7 @@ which with two clamps is neither clamp's operating point. The clamps' hold is
 shown in time by the stress rows with a 10 ns flat top, met at every corner.
 A release run of signoff/halo.toml therefore ends in `SIGNOFF OPEN` with
 these three out-of-reach rows as its only open items, and not in
-`SIGNOFF PASS`. The CI budget on two cores is open too (ci_budget, above). The release runs are
+`SIGNOFF PASS`. The release runs are
 recorded in `doc/design_review.rst` (Release). The review of the plan and its
 results, with the runs at the crossings of the corners, are in
 `doc/design_review.rst`, and the design failures met on the way in
