@@ -765,7 +765,10 @@ those of a 0.1 ns step as those of the 0.2 ns step had (hand runs of the
 decks of the clean-clone run of 7e6e51f, each alone on one core; the figures
 are in doc/failures.rst, The records' step once more), and each took 29 to
 42% less CPU time. The release run of 9c85d04 moved these figures against
-that of e700cbb, and no other figure of either configuration:
+that of e700cbb, with the lowest BOT in hold (-28.673 to -28.675 mV at tt)
+and the differential phase gaps (0.38277 to 0.38283 ns) in their fourth or
+fifth digit; the rows of every other bench gave the same figures to the last
+digit:
 
 .. list-table::
    :header-rows: 1

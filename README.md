@@ -92,8 +92,9 @@ and saves about a third of their time. That moved the SFDR from 87.0 to 87.1 dB 
 and from 71.3 to 71.1 dB at ss_cold, the differential SFDR from 100.8 to
 98.9 dB at tt and from 91.0 to 94.5 dB at ss_hot, the model's largest held
 difference from 0.070 to 0.065 mV and the VDD2 current from 12.42 to
-12.36 uA, and the held gain in its fourth digit. The figures of every other
-bench are the same to the last digit.
+12.36 uA, and the held gain, the lowest BOT in hold and the differential
+phase gaps in their fourth digit. The figures of every other bench are the
+same to the last digit.
 
 The model figure compares the fitted real-number model with the extracted
 macro on 16 samples at 7/16 fs at each corner. The pad capacitance is read
