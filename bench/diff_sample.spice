@@ -31,8 +31,8 @@ set num_threads=1
 save v(clk) v(hold_p) v(bot_p) v(hold_n) v(bot_n) v(xdut.sample_en) i(vvdd2)
 + v(xdut.phi1_p) v(xdut.phi1b_p) v(xdut.phi1e_p) v(xdut.phi1_n) v(xdut.phi1b_n) v(xdut.phi1e_n)
 * The step is left to the solver, up to 1 ns: at tt the differential held
-* samples came within 20 uV of those of a 0.1 ns step, and those of a 0.2 ns
-* step within 24 uV.
+* samples came within 21 uV of those of a 0.1 ns step, and those of a 0.2 ns
+* step within 25 uV.
 tran 0.2n 4.23u 0 1n uic
 
 * vectors for the post script

@@ -32,7 +32,7 @@ Rreset reset_source RST_N 1k
 set num_threads=1
 save v(clk) v(hold) v(bot) v(xdut.sample_en)
 * The step is left to the solver, up to 1 ns: at tt the 16 held samples came
-* within 9 uV of those of a 0.1 ns step, and those of a 0.2 ns step within 13 uV.
+* within 10 uV of those of a 0.1 ns step, and those of a 0.2 ns step within 14 uV.
 tran 0.2n 2.63u 0 1n uic
 
 * vectors for the post script

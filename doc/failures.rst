@@ -528,14 +528,15 @@ to the solver up to 1 ns, by hand on the decks that the clean-clone run of
      - 103.6 / 100.8 / 98.9 dB
 
 The 0.2 ns step is no closer to the finer step than the 1 ns step is. The
-single-ended SFDR scatters by about 0.4 dB either way, since its largest spur
+single-ended SFDR scatters by about 0.5 dB either way, since its largest spur
 (about 18 uV) is the size of the integration's own error, and a 0.5 ns step
 gave 87.39 dB. The differential SFDR is set by a third harmonic of 5 to
 9 uV at tt, and it falls as the step grows (99.9 dB at 0.5 ns), so a coarser
 step reads that row low. The KLU solver in place of the default one, with the
-0.2 ns step, took 544 s on the 64-sample record and 585 s on the differential
-one, gave 86.41 dB and 100.8 dB, and left the held samples 13.4 and 24.0 uV
-from the 0.1 ns step, so it was not taken. The records now take a step of up
+0.2 ns step, took 544 s on the 64-sample record (537 s without) and 585 s on
+the differential one (630 s), gave 86.41 dB and 100.8 dB, and left the held samples 13.4 and 24.0 uV
+from the 0.1 ns step. It saved time on the differential record alone, and
+was not taken. The records now take a step of up
 to 1 ns, and their moved figures are in the design review (Runs). With it
 the clean-clone run pinned to two cores passed in 80 min 16 s and 152.3
 CPU-minutes (revision a579e10).
